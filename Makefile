@@ -6,10 +6,13 @@ CORNERS := tt_27C_1v80 ss_0C_1v62 ff_70C_1v98
 TYP_BENCHES := ac_hi ac_lo noise_hi power_hi
 CORNER_BENCHES := ac_hi ac_lo noise_hi power_hi powerdown loop_hi loop_lo wake system system_lo startup cm_range cm_wake
 PYTHON ?= python3
+LAYOUT_CELLS := gaivo_cmfb gaivo_ota gaivo_bias
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include rtl/rtl.mk
 
-.PHONY: all deps build test typ wake corners runs plots signoff clean
+.PHONY: all deps build test typ wake corners runs crossings plots signoff clean layout extract layout-plots
 
 all: build
 
@@ -18,7 +21,29 @@ deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 
 # build everything compiled
-build: seq-cosim
+build: seq-cosim layout
+
+# drawn cells, from their Magic scripts
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# Magic reads standard input when a script stops early, so it gets /dev/null.
+# The GDS is removed first because Magic then exits 0.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null
+	test -s $@
+
+# extracted netlists of the drawn cells
+extract: layout
+	@for cell in $(LAYOUT_CELLS); do \
+		echo "== extract $$cell"; \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+
+# plots of the drawn cells in doc/
+layout-plots: layout
+	$(KLAYOUT_PYTHON) doc/layout_plot.py $(LAYOUT_CELLS)
 
 # measurement and sequencer tests
 test: deps build
@@ -49,6 +74,10 @@ corners: deps build
 runs: deps build
 	$(PYTHON) runs/record.py range_change
 	$(PYTHON) runs/record.py wake_count0
+
+# crossing corners, outside the sign-off
+crossings: deps build
+	$(PYTHON) runs/crossings.py
 
 # datasheet plots from typical runs
 plots: deps build

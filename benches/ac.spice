@@ -30,7 +30,7 @@ echo "v_bottom = $&v(xdut.xota.tail)"
 echo "v_bottom_drain = $&v(xdut.xota.nbp)"
 echo "v_top = $&v(xdut.xota.top)"
 echo "v_top_drain = $&v(xdut.xota.ntp)"
-echo "v_b2 = $&v(xdut.vb2)"
+echo "v_b2 = $&v(vrep)"
 echo "v_b3 = $&v(xdut.vb3)"
 echo "v_b4 = $&v(xdut.vb4)"
 ac dec 20 0.01 1meg

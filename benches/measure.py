@@ -359,6 +359,31 @@ def wake_time_windows_us(time, outp, outn, enable_time, cm_final, pp_final, freq
     return float((wake - enable_time) * 1e6)
 
 
+def release_time_us(time, settle, enable_edge, level):
+    """Return the time in us from the enable edge to the last fall of settle through level."""
+    time = _scale(time, "release time")
+    settle = _signal(settle, "release settle")
+    _same_length(time, settle, "release settle")
+    enable_edge = _number(enable_edge, "release enable edge")
+    level = _number(level, "release level", positive=True)
+    if not time[0] <= enable_edge < time[-1]:
+        raise MeasureError(f"release: enable edge {enable_edge:g} s is not inside the record")
+    if settle[-1] >= level:
+        raise MeasureError(f"release: settle is still above {level:g} V at the end of the record ({time[-1]:g} s)")
+
+    # interpolate the last falling crossing
+    # A settle that rises again after a fall is judged by its last release, which ends fast-settle.
+    falls = np.nonzero((settle[:-1] >= level) & (settle[1:] < level) & (time[1:] > enable_edge))[0]
+    if falls.size == 0:
+        raise MeasureError(f"release: settle never falls through {level:g} V after the enable edge")
+    last = falls[-1]
+    fraction = (settle[last] - level) / (settle[last] - settle[last + 1])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    if crossing <= enable_edge:
+        raise MeasureError("release: settle falls across the enable edge, not after it")
+    return float((crossing - enable_edge) * 1e6)
+
+
 def tian_loop_gain(v_run1, i_run2):
     """Return the loop gain T from the two AC runs of Tian's method."""
     # The probe is a 0 V source "Vi x y" with its positive terminal on the driving side x
@@ -549,3 +574,16 @@ def cmrr_db(differential_gain, common_gain):
             magnitude = _number(value, label, positive=True)
         magnitudes.append(magnitude)
     return 20 * math.log10(magnitudes[0] / magnitudes[1])
+
+
+def worst_against_limits(values, minimum=None, maximum=None):
+    """Return the index of the value nearest to, or furthest beyond, its limits."""
+    values = _signal(values, "worst values")
+    if minimum is None and maximum is None:
+        raise MeasureError("worst: no limit given")
+    margins = np.full(values.shape, np.inf)
+    if minimum is not None:
+        margins = np.minimum(margins, values - _number(minimum, "worst minimum"))
+    if maximum is not None:
+        margins = np.minimum(margins, _number(maximum, "worst maximum") - values)
+    return int(np.argmin(margins))

@@ -344,6 +344,116 @@ def test_wake_windows_garbled():
         measure.wake_time_windows_us(time[:300], outp[:300], outn[:300], ENABLE, CM_FINAL, PP_FINAL, TONE)
 
 
+# release of fast-settle
+
+SETTLE_HIGH = 1.8
+SETTLE_EDGE = 5e-6
+ENABLE_EDGE = ENABLE + 25e-9
+
+
+def settle_record(time, rises, falls):
+    # Each edge is a 5 us ramp between 0 and 1.8 V, so the 50% crossing is 2.5 us after its start.
+    ramps = [np.clip((time - start) / SETTLE_EDGE, 0, 1) for start in rises]
+    ramps += [-np.clip((time - start) / SETTLE_EDGE, 0, 1) for start in falls]
+    return SETTLE_HIGH * np.sum([np.zeros_like(time)] + ramps, axis=0)
+
+
+def test_release_known_time():
+    time = jittered_time(ENABLE + 1.5e-3, 1e-6, seed=8)
+    settle = settle_record(time, [ENABLE + 1e-6], [ENABLE + 130e-6])
+    release = measure.release_time_us(time, settle, ENABLE_EDGE, SETTLE_HIGH / 2)
+    print(f"release: {release:.3f} us")
+    assert release == pytest.approx(132.475, abs=1e-6)
+
+
+def test_release_takes_the_last_fall():
+    time = jittered_time(ENABLE + 1.5e-3, 1e-6, seed=9)
+    settle = settle_record(time, [ENABLE + 1e-6, ENABLE + 90e-6], [ENABLE + 60e-6, ENABLE + 170e-6])
+    assert measure.release_time_us(time, settle, ENABLE_EDGE, SETTLE_HIGH / 2) == pytest.approx(172.475, abs=1e-6)
+
+
+def test_release_ignores_a_fall_before_enable():
+    time = jittered_time(ENABLE + 1.5e-3, 1e-6, seed=10)
+    settle = settle_record(time, [0.0, ENABLE + 1e-6], [20e-6, ENABLE + 110e-6])
+    assert measure.release_time_us(time, settle, ENABLE_EDGE, SETTLE_HIGH / 2) == pytest.approx(112.475, abs=1e-6)
+
+
+def test_release_failures():
+    time = jittered_time(ENABLE + 1.5e-3, 1e-6, seed=11)
+    with pytest.raises(MeasureError, match="still above"):
+        measure.release_time_us(time, settle_record(time, [ENABLE + 1e-6], []), ENABLE_EDGE, 0.9)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.release_time_us(time, settle_record(time, [], []), ENABLE_EDGE, 0.9)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.release_time_us(time, settle_record(time, [0.0], [20e-6]), ENABLE_EDGE, 0.9)
+
+
+def test_release_garbled():
+    time = jittered_time(ENABLE + 1.5e-3, 1e-6, seed=12)
+    settle = settle_record(time, [ENABLE + 1e-6], [ENABLE + 130e-6])
+    with pytest.raises(MeasureError, match="release settle: holds nan"):
+        measure.release_time_us(time, np.where(time > 5e-4, np.nan, settle), ENABLE_EDGE, 0.9)
+    with pytest.raises(MeasureError, match="release settle: .* points against"):
+        measure.release_time_us(time, settle[:-1], ENABLE_EDGE, 0.9)
+    with pytest.raises(MeasureError, match="level: must be positive"):
+        measure.release_time_us(time, settle, ENABLE_EDGE, 0.0)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.release_time_us(time, settle, 1.0, 0.9)
+
+
+# wake post script
+
+def write_wake_run(folder, settle=None, columns=None):
+    time, vin, outp, outn = wake_record()
+    if settle is None:
+        settle = settle_record(time, [ENABLE + 1e-6], [ENABLE + 130e-6])
+    names = columns or ["time", "vin", "v(outp)", "v(outn)", "v(settle)", "v(ready)"]
+    table = np.column_stack([time, vin, outp, outn, settle, np.full_like(time, SETTLE_HIGH)])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
+    (folder / "wake.txt").write_text("\n".join(lines) + "\n")
+    (folder / "final.txt").write_text(f"cm_final = {CM_FINAL}\npp_final = {PP_FINAL}\n")
+
+
+def run_post_wake(folder, supply="1.8"):
+    environment = {"PATH": "/usr/bin:/bin"}
+    if supply is not None:
+        environment["SIGNOFF_VDD"] = supply
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post_wake.py"), str(ENABLE), str(folder)],
+                            capture_output=True, text=True, env=environment)
+    print(f"post_wake: exit {result.returncode}, {result.stdout.strip()!r} {result.stderr.strip()!r}")
+    return result
+
+
+def test_post_wake_prints_both_times(tmp_path):
+    write_wake_run(tmp_path)
+    result = run_post_wake(tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["t_wake_us"]) == pytest.approx(400, abs=0.05)
+    assert float(figures["t_release_us"]) == pytest.approx(132.475, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["no_fall", "no_file", "garbled", "no_settle", "no_supply"])
+def test_post_wake_fails_without_figures(tmp_path, damage):
+    time, _, _, _ = wake_record()
+    if damage == "no_fall":
+        write_wake_run(tmp_path, settle=settle_record(time, [ENABLE + 1e-6], []))
+    elif damage == "no_settle":
+        write_wake_run(tmp_path, columns=["time", "vin", "v(outp)", "v(outn)", "v(boost)", "v(ready)"])
+    else:
+        write_wake_run(tmp_path)
+    if damage == "no_file":
+        (tmp_path / "wake.txt").unlink()
+    elif damage == "garbled":
+        lines = (tmp_path / "wake.txt").read_text().splitlines()
+        lines[700] = lines[700].replace("e", "x", 1)
+        (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
+    result = run_post_wake(tmp_path, supply=None if damage == "no_supply" else "1.8")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "post_wake:" in result.stderr
+
+
 # Tian loop gain
 
 def analytic_loops(frequency):
@@ -601,3 +711,32 @@ def test_cmrr_garbled():
         measure.cmrr_db(100.0, 0j)
     with pytest.raises(MeasureError, match="not finite"):
         measure.cmrr_db(complex(np.nan, 1), 0.01)
+
+
+# worst figure against its limits
+
+@pytest.mark.parametrize("values, minimum, maximum, expected", [
+    ([25.9, 25.2, 26.1], 25, 27, 1),
+    ([25.2, 25.9, 26.1], 25, 27, 0),
+    ([25.9, 26.8, 25.3], 25, 27, 1),
+    ([25.3, 25.9, 26.8], 25, 27, 2),
+    ([200.0, 240.0, 310.0], None, 300, 2),
+    ([310.0, 240.0, 200.0], None, 300, 0),
+    ([61.0, 89.6, 75.0], 60, None, 0),
+    ([89.6, 75.0, 61.0], 60, None, 2),
+    ([24.0, 26.9], 25, 27, 0),
+    ([26.9, 24.0], 25, 27, 1),
+])
+def test_worst_against_limits(values, minimum, maximum, expected):
+    assert measure.worst_against_limits(values, minimum, maximum) == expected
+
+
+def test_worst_against_limits_garbled():
+    with pytest.raises(MeasureError, match="no limit"):
+        measure.worst_against_limits([1.0, 2.0])
+    with pytest.raises(MeasureError, match="worst values: holds nan"):
+        measure.worst_against_limits([1.0, float("nan")], maximum=3)
+    with pytest.raises(MeasureError, match="non-empty"):
+        measure.worst_against_limits([], maximum=3)
+    with pytest.raises(MeasureError, match="worst maximum: not a number"):
+        measure.worst_against_limits([1.0], maximum="high")

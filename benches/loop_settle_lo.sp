@@ -1,0 +1,12 @@
+loop_settle_lo: phase margin of the replica loop during fast-settle, low range
+.include cells/gaivo_ota.spice
+.include cells/gaivo_bias.spice
+.include cells/gaivo_cmfb.spice
+.include cells/gaivo_capnet.spice
+.include cells/gaivo_settle.spice
+.include cells/gaivo_top.spice
+.include benches/fixture.spice
+.include benches/supply.spice
+.param range_level=0
+.include benches/loop_settle.spice
+.end
