@@ -4,7 +4,7 @@ SIGNOFF_CONFIG := signoff/gaivo.toml
 TYP := tt_27C_1v80
 CORNERS := tt_27C_1v80 ss_0C_1v62 ff_70C_1v98
 TYP_BENCHES := ac_hi ac_lo noise_hi power_hi
-CORNER_BENCHES := ac_hi ac_lo noise_hi power_hi powerdown loop_hi loop_lo wake system system_lo startup cm_range cm_wake
+CORNER_BENCHES := ac_hi ac_lo noise_hi power_hi powerdown loop_hi loop_lo loop_settle_hi loop_settle_lo wake wake_cm_step system system_lo startup cm_range cm_range_lo cm_wake
 PYTHON ?= python3
 LAYOUT_CELLS := gaivo_cmfb gaivo_ota gaivo_bias
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -34,11 +34,15 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null
 	test -s $@
 
-# extracted netlists of the drawn cells
-extract: layout
+# extracted netlists of the drawn cells, then the core's main benches at typical
+extract: deps build
 	@for cell in $(LAYOUT_CELLS); do \
 		echo "== extract $$cell"; \
 		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+	@for bench in ac_hi noise_hi wake; do \
+		echo "== $$bench at $(TYP), extracted core"; \
+		signoff sim $(SIGNOFF_CONFIG) $$bench --corner $(TYP) || exit 1; \
 	done
 
 # plots of the drawn cells in doc/

@@ -227,14 +227,21 @@ def band(frequency, transfer):
     return float(gain_db[peak]), float(10 ** lower), float(10 ** upper)
 
 
-def tone_amplitude(time, signal, frequency, start, stop, points_per_period=256):
-    """Return the peak amplitude of a tone, fitted over whole periods from start."""
+def tone_amplitude(time, signal, frequency, start, stop, points_per_period=256, others=()):
+    """Return the peak amplitude of a tone, fitted over whole periods from start.
+
+    Tones at the frequencies in others are fitted beside it, so that a second
+    tone cannot leak into the amplitude through the drift term.
+    """
     time = _scale(time, "tone time")
     signal = _signal(signal, "tone signal")
     _same_length(time, signal, "tone signal")
     frequency = _number(frequency, "tone frequency", positive=True)
     start = _number(start, "tone window start")
     stop = _number(stop, "tone window stop")
+    others = [_number(other, "other tone frequency", positive=True) for other in others]
+    if any(abs(other - frequency) < 1e-9 * frequency for other in others):
+        raise MeasureError("tone: another tone has the measured frequency")
     _window(time, start, stop, "tone")
 
     # fit whole periods only
@@ -246,11 +253,13 @@ def tone_amplitude(time, signal, frequency, start, stop, points_per_period=256):
     grid = start + np.arange(count) * (periods / frequency / count)
     samples = np.interp(grid, time, signal)
 
-    # fit offset, drift and both quadratures
+    # fit offset, drift, both quadratures and the other tones
     # The drift term keeps a slowly settling baseline out of the tone.
-    phase = 2 * np.pi * frequency * (grid - start)
-    basis = np.column_stack([np.ones(count), grid - start, np.cos(phase), np.sin(phase)])
-    coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    columns = [np.ones(count), grid - start]
+    for tone in [frequency] + others:
+        phase = 2 * np.pi * tone * (grid - start)
+        columns += [np.cos(phase), np.sin(phase)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
     return float(math.hypot(coefficients[2], coefficients[3]))
 
 

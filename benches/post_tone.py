@@ -15,6 +15,8 @@ def main():
     parser.add_argument("stop", type=float, help="window end, s")
     parser.add_argument("folder", nargs="?", help="run folder, $SIGNOFF_DIR if left out")
     parser.add_argument("--tone", type=float, default=1e3, help="tone frequency, Hz")
+    parser.add_argument("--other", type=float, action="append", default=[],
+                        help="frequency of another tone on the output to fit beside it, Hz")
     arguments = parser.parse_args()
     start, stop, tone = arguments.start, arguments.stop, arguments.tone
     folder = measure.run_folder([arguments.folder] if arguments.folder else [], 0)
@@ -22,7 +24,7 @@ def main():
     try:
         time, (vin, vout) = measure.read_table(folder / "tone.txt", ["vin", "vout"])
         amplitude_in = measure.tone_amplitude(time, vin, tone, start, stop)
-        amplitude_out = measure.tone_amplitude(time, vout, tone, start, stop)
+        amplitude_out = measure.tone_amplitude(time, vout, tone, start, stop, others=arguments.other)
         if amplitude_in <= 0 or amplitude_out <= 0:
             raise measure.MeasureError("tone.txt: no tone found")
     except measure.MeasureError as error:

@@ -1,62 +1,59 @@
 ready_window: distance of the regulated replica mid node from each edge of the ready window
-.include cells/gaivo_ota.spice
 .include cells/gaivo_bias.spice
-.include cells/gaivo_cmfb.spice
-.include cells/gaivo_capnet.spice
-.include cells/gaivo_settle.spice
-.include cells/gaivo_top.spice
 .include benches/fixture.spice
-.include benches/supply.spice
 
-vdiff d 0 0
-vcommon c 0 {vdd/2}
-Xelectrodes d c inp inn bench_electrodes
+* Supply and the 50 nA reference
+vsupply vdd 0 {vdd}
+vbench vbench 0 {vdd}
+xreference vdd vbench ibias bench_reference
 
-* logic pins through 10 kOhm, high range, settled
+* Enabled, high range, no boost
 ven en_src 0 {vdd}
-Ren en_src en 10k
+ren en_src en 10k
 vrange range_src 0 {vdd}
-Rrange range_src range 10k
-vsettle settle_src 0 0
-Rsettle settle_src settle 10k
+rrange range_src range 10k
 vboost boost_src 0 0
-Rboost boost_src boost 10k
+rboost boost_src boost 10k
 
-Xdut vdd 0 inp inn outp outn ibias en range settle boost ready vddl outp outn vcmc vcmc vrep vrep gaivo_top
-Xload outp outn bench_load
+* Close the replica loop as the top level does, vrep onto the vb2 line
+xdut vdd 0 ibias en range boost vref vbn vline2 vb3 vb4 vbc5 vbc6 ready vline2 gaivo_bias
+
+* Load each line with the gates that it drives in the front end
+cvbn vbn 0 0.5p
+cvb2 vline2 0 1p
+cvb3 vb3 0 1p
+cvb4 vb4 0 1p
+cvbc5 vbc5 0 0.15p
+cvbc6 vbc6 0 0.1p
+cvref vref 0 0.15p
 
 * Force the replica mid node for the sweep. The resistor is open in the
-* first operating point, so the 5T OTA regulates rmid by itself there.
+* operating point, so the 5T OTA regulates rmid by itself there.
 vforce force 0 dc 0
-rforce force xdut.xbias.rmid 1e15
+rforce force xdut.rmid 1e15
 
 .control
 set num_threads=1
 
 * Measure the regulated point
+echo "ready_window: operating point"
 op
-let offset = v(xdut.xbias.rmid) - v(xdut.vref)
-let reference = v(xdut.vref)
-let start = reference - 0.1
-let stop = reference + 0.1
-echo "ready_level_v = $&v(ready)"
+let offset = (v(xdut.rmid) - v(vref)) * 1000
+echo "offset_mv = $&offset"
 
-* Sweep rmid across vref and find both window edges
+* Sweep rmid 80 mV either side of vref and find both window edges
 * A sense node counts as high above 0.5 V, where the nfet that it drives conducts.
+echo "ready_window: sweep"
+let start = v(vref) - 0.08
+let stop = v(vref) + 0.08
 alter rforce = 1
-dc vforce $&start $&stop 0.0002
-let position = v(force) - op1.reference
-meas dc low_edge find position when v(xdut.xbias.sense_a)=0.5 rise=1
-meas dc high_edge find position when v(xdut.xbias.sense_b)=0.5 fall=1
-let below = (op1.offset - low_edge) * 1000
-let above = (high_edge - op1.offset) * 1000
+dc vforce $&start $&stop 1m
+let position = (v(force) - v(vref)) * 1000
+meas dc low_mv find position when v(xdut.sense_a)=0.5 rise=1
+meas dc high_mv find position when v(xdut.sense_b)=0.5 fall=1
+let below = op1.offset - low_mv
+let above = high_mv - op1.offset
 let margin = (below lt above) * below + (below ge above) * above
-let offset_mv = op1.offset * 1000
-let low_mv = low_edge * 1000
-let high_mv = high_edge * 1000
-echo "offset_mv = $&offset_mv"
-echo "window_low_mv = $&low_mv"
-echo "window_high_mv = $&high_mv"
 echo "margin_mv = $&margin"
 .endc
 .end

@@ -13,16 +13,4 @@ Xbias vdd vss ibias en range boost vref vbn vb2 vb3 vb4 vbc5 vbc6 ready vrep gai
 Xcapnet vdd vss inp inn outp outn g1p g1n g2p g2n g3p g3n g4p g4n vb2 vb3 vb4 range gaivo_capnet
 Xsettle vdd vss en settle vddl g1p g1n g2p g2n g3p g3n g4p g4n outp outn vb2 vb3 vb4 gaivo_settle
 
-* estimated wire loads, until the core is drawn
-Cwoutp outp vss 30f
-Cwoutn outn vss 30f
-Cwvbn vbn vss 20f
-Cwvb2 vb2 vss 20f
-Cwvb3 vb3 vss 20f
-Cwvb4 vb4 vss 20f
-Cwvbc5 vbc5 vss 10f
-Cwvbc6 vbc6 vss 10f
-Cwvref vref vss 20f
-Cwvcmc vcmc vss 10f
-
 .ends gaivo_top

@@ -140,3 +140,108 @@ are kept because the rows pass with them at the three corners.
   stretch row (2.72).
 - en must stay low until vdd is in range. The start-up testbench ramps vdd with
   en low and times from the rising edge of en.
+
+Diode M2 replica in the low range
+---------------------------------
+
+At ff, 70 C in the low range the diode-connected M2 replica had only 58 mV of
+Vsd, because its Vsg is that small there. It needed more Vsg than the saturated
+core M2 for the same current, so the core M2 and M3 carried 95 % of the side
+current and M5 and M6 only 5 % (ac_lo with mismatch gave 47 to 326 Hz in 4 of
+12 seeds). A regular pfet for M2 was tried first: at ss it needs more than
+0.8 V of Vsg and pinned vb2 at 0 V. The fix turns the replica round. The M3
+replica finger is now the diode, fed by seven pmos units, and a 5T OTA with
+pfet inputs drives the M2 finger's gate, which is the vb2 line. M2 and M3 are
+four 10 um fingers a side against one replica finger, so the ratio is exact.
+The share of M5 and M6 is now 24 to 29 % at the three corners in both ranges
+(ac_hi and ac_lo operating points, schematic).
+
+Leaking boost switches
+----------------------
+
+The first boost copies of the replica were switched in their drains by
+minimum-length switches. At ff, 70 C in the low range the open switches leaked
+about 2.5 nA into a 2.7 nA replica, so the core carried the whole side current
+again. Switching the gates instead kicked rmid to -0.4 V when the gate nodes
+were connected. The boost sources now hang on a separate boost master that a
+pull-up turns off, and the boost fingers join through 0.5 um switches (a pfet on
+the vb3 side, because an nfet has only 0.3 V of Vgs there at ss).
+
+Boost sources on the 50 nA master
+---------------------------------
+
+With the boost sources' gates on vbp, about 13 pF of pmos gate hung on the
+50 nA master, and vbp took 240 us to settle after enable. The boost sources now
+have their own master (fifteen reference units into a 2 x 4/2 diode), so vbp
+carries only its units.
+
+ready set at enable
+-------------------
+
+The first ready window checked only that the vref branch of the 5T OTA carried
+more than half of the rmid branch. vref rises more slowly than rmid after
+enable, so the check passed at once and the latch set 0.03 us after the enable
+edge (wake, tt). The window now checks both branches against each other.
+
+Power-down through the window units
+-----------------------------------
+
+The sense nodes were first pulled to vdd in power-down. Current then ran
+backwards through the window units and the 5T inputs into the diode loads, and
+the power-down bench read 15.5 uA at tt. The sense nodes are now pulled to vss
+in power-down, and the window is built so that low means outside.
+
+Crowbar current in the set gate
+-------------------------------
+
+The sense nodes rise only to tail5 (about 1.1 V at ff), so a CMOS gate on them
+drew about 0.5 uA at ff, 70 C (power_hi read 2.94 uW). They now drive two
+series nfets only, pulled up by one pmos unit until ready is set.
+
+Latch flip at a coarse time step
+--------------------------------
+
+At ss the ready latch flipped back for 0.5 us when set fell, in a run with
+0.5 us steps, and recovered with ringing between its two nodes. The latch nodes
+had only their gate capacitance. An nfet gate of 2 um by 2 um on each node
+removed the flip (wake, ss).
+
+Common-mode rejection
+---------------------
+
+With M3's body on vss the body effect kept vmid from following the input common
+mode, and the M2 and M3 Vth mismatch turned the difference into output
+(53.6 dB worst of 20 seeds, cmrr at tt). Offsets put on one device at a time
+showed M2, M3 and M4 as the sources, at -81, -81 and -79 dB per mV. M3 now has
+its body on vmid in an isolated p-well, which gave 70.4 dB worst. M6 (4 um by
+1 um, about 5 mV of Vth sigma) was the next source, and at 16 um by 1 um the
+worst seed is 72.7 dB. A top tail at 8 um length and M4 at 4 um length were
+tried and changed nothing (70.4 and 69.1 dB), so both were kept as they were.
+
+Slow ready window bench
+-----------------------
+
+A dc sweep of rmid in the whole front end took about seven minutes a seed. A
+transient ramp on the bias block alone was fast but read the edges 10 to 15 mV
+late, because the sense nodes move with a net current near zero at the trip
+point. The bench now sweeps rmid in dc on the bias block alone (about one minute
+for 20 seeds on 8 cores).
+
+Extracted core and the band edges
+---------------------------------
+
+With the core extracted the high-range edge fell by about 7 % (12.4 kHz at ss
+against 13.2 kHz on the schematic) and the low-range edge by about 9 %. C_hi is
+now 5.2 pF and C_lo 7.5 pF, for 13.7 to 14.3 kHz and 511 to 545 Hz at the three
+corners (ac_hi and ac_lo, extracted core).
+
+Common-mode release at the trough
+---------------------------------
+
+cm_wake, which releases settle at the trough of 100 mV peak of 50 Hz common
+mode and measures the 1 kHz gain at the next peak, reads 24.97 dB at ss with
+the extracted core, under its 25 dB row. The tone fit in post_tone was also
+found to let a second tone leak into the amplitude through its drift term (up
+to 0.3 dB), so it now fits the 50 Hz tone beside the measured one. The row is
+listed as unmet in signoff/pending. The gates store the input common mode at
+release, and at ss the peak that follows leaves M1 too little Vds.

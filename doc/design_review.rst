@@ -143,3 +143,102 @@ Second review
      - The model row will use one-period windows started every 5 us; the
        measurement is written and tested (wake_time_windows_us).
      - Not built yet: the model is pending.
+
+Review of the first build
+-------------------------
+
+Figures are from the whole ``signoff run signoff/gaivo.toml`` with the core
+(OTA, bias, CMFB) extracted and the capacitor network and settle switches on
+the schematic, at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - V1
+     - Mismatch starved M5 and M6 in the low range at ff, 70 C (5 % nominal
+       share, f_upper_lo down to 47 Hz).
+     - high
+     - The M3 replica finger is the diode and a pfet-input 5T OTA drives vb2,
+       so the M2 finger stays saturated. One 10 um finger against four.
+     - f_upper_lo_seeds (20 seeds, ff): 493 to 589 Hz. f_upper_hi_seeds
+       (20 seeds, ss): 12.07 to 14.99 kHz. Passes.
+   * - V2
+     - The ready threshold was not a ratio of units, and ready glitched.
+     - medium
+     - A window of identical 5T input and load units (half a branch against
+       a quarter of the other) sets a latch that en clears. The sense and
+       reference units do not see equal drain voltages.
+     - ready_margin (20 seeds, ss and ff): 17.6 mV worst. Passes. One ready
+       edge in every wake run.
+   * - V3
+     - A common-mode step during fast-settle knocked ready low.
+     - medium
+     - The latch rides through it.
+     - wake_cm_step: 200 us at every corner. Passes.
+   * - V4
+     - M1 had 0.126 V of Vds at ss in the low range.
+     - medium
+     - M5 is 16/0.5 and its generator copy two 20 um devices in series.
+     - cm_range_lo: 25.80 dB worst (ss). M1 Vds 0.18 V at ss, low range
+       (schematic operating point). Passes.
+   * - V5
+     - The vb3 buffer had no stability evidence.
+     - medium
+     - The buffer is removed. The replica loop now drives the vb2 line.
+     - pm_replica_boost_hi/lo and pm_replica_settle_hi/lo: 79.9 degrees
+       worst. Passes.
+   * - V6
+     - CMRR was 51.5 dB worst of 20 seeds.
+     - stretch
+     - M3's body is on vmid in an isolated p-well, and M6 is 16/1.
+     - cmrr: 78.6 to 103.3 dB over 20 seeds. Met.
+   * - V7
+     - NEF was 2.72 at tt.
+     - stretch
+     - Generators, CMFB and ready run at a fraction of the unit. The
+       overhead is about 0.40 uA.
+     - noise_hi: NEF 2.45 at tt (extracted core). Met, with less margin than
+       2.3.
+
+Review of the changed bias
+--------------------------
+
+The changed replica bias, ready and boost were read against the
+specification by a reviewer who had no part in them, while the bias layout
+was being drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - B1
+     - With en tied to a 3 ms supply ramp, ready latched near 0.6 V of supply
+       and settle was released at 0.96 V. The gain was 7 dB low afterwards.
+     - high, outside the pin rules
+     - The set node has a pull-up that works before the reference starts.
+       The latch has no power-on clear besides en, so en must stay low until
+       vdd is in range, as the pin table states.
+     - Not simulated after the fix. The startup bench raises en after the
+       ramp.
+   * - B2
+     - A 1 ms loss of the reference at ff did not clear ready, and the gain
+       fell by 0.5 dB afterwards.
+     - medium
+     - None yet. A lost reference needs en to be toggled.
+     - Open.
+   * - B3
+     - The deep n-well junctions of the M3 pair are not in the netlists.
+     - low
+     - None. About 66 pA at ff, 70 C by hand.
+     - Open.

@@ -410,6 +410,7 @@ foreach {name drain source gate} {
 } {
     lappend row_logic_p [fet $name $pfet $pullup_w $logic_l [list $drain $source] $gate]
 }
+lappend row_logic_p [fet XIstart $pfet $pullup_w 8 {npull vdd} vss]
 lappend row_logic_p [fet XMvs1 $pfet $switch_w $switch_l {vtop vdd} en_b]
 lappend row_logic_p [fet XMsw3b $pfet $switch_w $switch_l {d3b vb3} boost_b]
 

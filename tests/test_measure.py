@@ -200,6 +200,27 @@ def test_tone_amplitude_with_drift():
     assert amplitude == pytest.approx(0.01, rel=1e-3)
 
 
+def test_tone_amplitude_with_a_second_tone():
+    # 4.3 mV of 50 Hz beside 9.7 mV of 100 Hz leaks about 0.3 dB through the
+    # drift term when the 50 Hz tone is not fitted.
+    time = jittered_time(0.2, 10e-6, seed=11)
+    for phase in (0.0, 1.1, 2.3):
+        signal = (0.9 + 9.7e-3 * np.sin(2 * np.pi * 100 * time + 0.4)
+                  + 4.3e-3 * np.sin(2 * np.pi * 50 * time + phase))
+        amplitude = measure.tone_amplitude(time, signal, 100, 0.08, 0.16, others=[50])
+        print(f"tone: amplitude {amplitude * 1e3:.4f} mV beside 50 Hz at phase {phase}")
+        assert amplitude == pytest.approx(9.7e-3, rel=1e-3)
+
+
+def test_tone_amplitude_other_tone_garbled():
+    time = jittered_time(0.05, 5e-6, seed=12)
+    signal = np.sin(2 * np.pi * 1e3 * time)
+    with pytest.raises(MeasureError, match="another tone has the measured frequency"):
+        measure.tone_amplitude(time, signal, 1e3, 0.005, 0.045, others=[1e3])
+    with pytest.raises(MeasureError, match="other tone frequency"):
+        measure.tone_amplitude(time, signal, 1e3, 0.005, 0.045, others=[-50])
+
+
 def test_tone_amplitude_garbled():
     time = jittered_time(0.01, 5e-6, seed=2)
     signal = np.sin(2 * np.pi * 1e3 * time)

@@ -17,35 +17,47 @@ The circuit follows "A 1-V 0.25-µW Inverter Stacking Amplifier With 1.07 Noise 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the whole `signoff run signoff/gaivo.toml` of the committed tree at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98. The worst corner is given. No figure comes from the model or an extracted layout yet.
+The figures below come from one whole `signoff run signoff/gaivo.toml` of this tree at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the drawn core (OTA, bias, CMFB) extracted and the capacitor network and settle switches on the schematic. The worst corner is given. No figure comes from the model yet.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| peak gain, high range | 25 to 27 dB | 25.94 dB | ss_0C_1v62 | schematic |
-| peak gain, low range | 25 to 27 dB | 25.94 dB | ff_70C_1v98 | schematic |
-| input noise, 250 Hz to 10 kHz, high range | ≤ 8 µVrms | 6.88 µVrms | ff_70C_1v98 | schematic, .noise |
-| upper −3 dB edge, high range | 10 to 20 kHz | 13.1 kHz | ss_0C_1v62 | schematic |
-| upper −3 dB edge, low range | 350 to 750 Hz | 445 Hz | ff_70C_1v98 | schematic |
-| supply power, high range | ≤ 4.7 µW at tt | 2.25 µW | tt_27C_1v80 | schematic |
-| wake-up, high range | ≤ 300 µs | 200 µs | every corner | schematic, RTL sequencer |
-| power-down current | ≤ 20 nA at ff, 70 C | 3.7 nA | ff_70C_1v98 | schematic |
-| gain after wake-up, whole circuit | 25 to 27 dB | 25.92 dB | ss_0C_1v62 | schematic, RTL sequencer |
-| phase margin, signal loop | ≥ 60° | 89.6° | ff_70C_1v98, low range | schematic |
-| phase margin, common-mode loop | ≥ 45° | 78.9° | ff_70C_1v98, high range | schematic |
-| phase margin, replica loop | ≥ 45° | 86.7° | ff_70C_1v98, high range | schematic |
-| start-up after a supply ramp | ≤ 300 µs | 137.5 µs | tt_27C_1v80 | schematic, RTL sequencer |
-| NEF, stretch | ≤ 2.5 at tt | 2.72, unmet | tt_27C_1v80 | schematic |
-| CMRR at 1 kHz, 20 seeds, stretch | ≥ 70 dB | 51.5 dB, unmet | tt_27C_1v80 | schematic, mismatch |
+| peak gain, high range | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core |
+| peak gain, low range | 25 to 27 dB | 25.93 dB | ff_70C_1v98 | extracted core |
+| input noise, 250 Hz to 10 kHz, high range | ≤ 8 µVrms | 7.33 µVrms | ff_70C_1v98 | extracted core, .noise |
+| upper −3 dB edge, high range | 10 to 20 kHz | 13.67 kHz (12.07 over 20 seeds) | ss_0C_1v62 | extracted core |
+| upper −3 dB edge, low range | 350 to 750 Hz | 511 Hz (493 over 20 seeds at ff) | ss_0C_1v62 | extracted core |
+| supply power, high range | ≤ 4.7 µW at tt | 1.61 µW | tt_27C_1v80 | extracted core |
+| wake-up, high range | ≤ 300 µs | 200 µs | every corner | extracted core, RTL sequencer |
+| wake-up with a 100 mV common-mode step | ≤ 300 µs | 200 µs | every corner | extracted core, RTL sequencer |
+| power-down current | ≤ 20 nA at ff, 70 C | 1.13 nA | ff_70C_1v98 | extracted core |
+| gain after wake-up, whole circuit | 25 to 27 dB | 25.89 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| phase margin, signal loop | ≥ 60° | 89.8° | ff_70C_1v98, low range | extracted core |
+| phase margin, common-mode loop | ≥ 45° | 57.6° | ff_70C_1v98, high range | extracted core |
+| phase margin, replica loop, settled and during fast-settle | ≥ 45° | 79.3° | ff_70C_1v98, high range | extracted core |
+| ready window margin, 20 seeds | ≥ 10 mV | 17.6 mV | ff_70C_1v98 | extracted bias |
+| start-up after a supply ramp | ≤ 300 µs | 117.6 µs | ff_70C_1v98 | extracted core, RTL sequencer |
+| NEF, stretch | ≤ 2.5 at tt | 2.45 | tt_27C_1v80 | extracted core |
+| CMRR at 1 kHz, 20 seeds, stretch | ≥ 70 dB | 78.6 dB | tt_27C_1v80 | extracted core, mismatch |
 | model wake-up error | ≤ 20 % | not built | | |
 | sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | |
+
+The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ota.toml`, `gaivo_bias.toml`, `gaivo_cmfb.toml`), each with one row on the block alone.
+
+| block | area | own row |
+|---|---|---|
+| gaivo_ota | 56.2 µm × 92.0 µm (5168 µm²) | bottom-tail mirror ratio, 9.5 to 10.5 |
+| gaivo_bias | 142.2 µm × 202.9 µm (28842 µm²) | replica mid node against vref, ±10 mV |
+| gaivo_cmfb | 35.7 µm × 22.2 µm (792 µm²) | common-mode detector offset at full swing, ±5 mV |
+
+![OTA layout](doc/gaivo_ota_layout.png)
 
 ![Gain in both ranges](doc/gain_tt.png)
 
 ![Wake-up from power-down](doc/wake_tt.png)
 
-Both plots are schematic runs at tt_27C_1v80 (`signoff sim` of ac_hi, ac_lo and wake), drawn by `make plots`. The differential output settles with an offset of about 8 mV because fast-settle samples the input tone at the moment it releases the gates. The offset decays through the pseudo-resistors.
+The two plots above are schematic runs of the first build at tt_27C_1v80 (`signoff sim` of ac_hi, ac_lo and wake), drawn by `make plots`, and have not been redrawn for this build. The differential output settles with an offset of about 8 mV because fast-settle samples the input tone at the moment it releases the gates. The offset decays through the pseudo-resistors.
 
-The noise and the high-range edge are rows of the extracted core. They stand on the schematic until the core is drawn. Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -72,6 +84,10 @@ Each target installs the Python packages it uses and builds the sequencer librar
 | `make wake` | power-down, then enable in the high range, with the sequencer RTL |
 | `make corners` | every testbench at every corner, then the 20-seed CMRR run |
 | `make runs` | records the gain 300 µs after a range change and a wake-up with count 0 to `runs/` |
+| `make layout` | builds the GDS of the drawn blocks from their Magic scripts in `layout/` |
+| `make extract` | extracts the drawn blocks, then runs ac_hi, noise_hi and wake at typical with the extracted core |
+| `make layout-plots` | redraws the layout plots in `doc/` from the GDS |
+| `make crossings` | runs the short benches at ten crossing corners and writes `runs/crossings.txt` |
 | `make plots` | redraws the plots in `doc/` from typical runs |
 | `make signoff` | the whole `signoff run signoff/gaivo.toml` |
 
@@ -99,5 +115,6 @@ Each target installs the Python packages it uses and builds the sequencer librar
 | `benches/` | ngspice testbenches, their post scripts and `measure.py` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the measurements and the sequencer, their cases and the planted faults |
+| `layout/` | one Magic script for each drawn block |
 | `runs/` | recorded runs outside the sign-off |
 | `doc/` | the design review and the design notes |
