@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include rtl/rtl.mk
 
-.PHONY: all deps build test typ wake corners runs crossings plots signoff clean layout extract layout-plots
+.PHONY: all deps build test typ wake corners runs crossings plots signoff clean layout extract layout-plots seq flow model records datasheet
 
 all: build
 
@@ -78,18 +78,46 @@ corners: deps build
 runs: deps build
 	$(PYTHON) runs/record.py range_change
 	$(PYTHON) runs/record.py wake_count0
+	$(PYTHON) runs/record.py psrr
+	$(PYTHON) runs/record.py thd_lo
+
+# real-number model against the transistors at typical
+model: deps build
+	signoff sim $(SIGNOFF_CONFIG) model --corner $(TYP)
+
+# model records too long for CI
+records: deps build
+	$(PYTHON) runs/model_records.py $(SIGNOFF_CONFIG)
+
+# sequencer bench around the model, and its reset test
+SEQ_BENCHES := seq_bench seq_reset
+
+seq:
+	@mkdir -p build/seq
+	@for bench in $(SEQ_BENCHES); do \
+		echo "== $$bench"; \
+		sh model/run_seq.sh $$bench > build/seq/$$bench.log 2>&1; status=$$?; \
+		cat build/seq/$$bench.log; \
+		test $$status -eq 0 || exit 1; \
+		grep -Eq '^(failures|unknown_outputs) = 0$$' build/seq/$$bench.log || exit 1; \
+	done
+
+# stock OpenROAD flow of the sequencer on sky130hd
+flow:
+	sh flow/run_flow.sh
 
 # crossing corners, outside the sign-off
 crossings: deps build
 	$(PYTHON) runs/crossings.py
 
-# datasheet plots from typical runs
-plots: deps build
+# datasheet plots from the whole sign-off run, which make signoff leaves in build/
+plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	signoff sim $(SIGNOFF_CONFIG) ac_hi --corner $(TYP)
-	signoff sim $(SIGNOFF_CONFIG) ac_lo --corner $(TYP)
-	signoff sim $(SIGNOFF_CONFIG) wake --corner $(TYP)
 	$(PYTHON) doc/plots.py
+
+# datasheet table and plots from the whole sign-off run
+datasheet: plots
+	$(PYTHON) doc/characteristics.py
 
 # the whole sign-off
 signoff: deps build

@@ -263,6 +263,20 @@ def tone_amplitude(time, signal, frequency, start, stop, points_per_period=256, 
     return float(math.hypot(coefficients[2], coefficients[3]))
 
 
+def harmonic_distortion(time, signal, frequency, start, stop, harmonics=5):
+    """Return the total harmonic distortion of a tone, harmonics 2 to harmonics, as a ratio."""
+    if not isinstance(harmonics, int) or harmonics < 2:
+        raise MeasureError(f"distortion: harmonics must be an integer of at least 2, not {harmonics!r}")
+    tones = [frequency * order for order in range(1, harmonics + 1)]
+
+    # fit every harmonic beside the others
+    amplitudes = [tone_amplitude(time, signal, tone, start, stop, others=[other for other in tones if other != tone])
+                  for tone in tones]
+    if amplitudes[0] <= 0:
+        raise MeasureError("distortion: no fundamental found")
+    return float(math.sqrt(sum(amplitude ** 2 for amplitude in amplitudes[1:])) / amplitudes[0])
+
+
 def _last_excursion(time, deviation, tolerance, start, label):
     """Return the time after start at which deviation last comes back inside tolerance."""
     outside = deviation > tolerance

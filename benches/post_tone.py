@@ -17,6 +17,8 @@ def main():
     parser.add_argument("--tone", type=float, default=1e3, help="tone frequency, Hz")
     parser.add_argument("--other", type=float, action="append", default=[],
                         help="frequency of another tone on the output to fit beside it, Hz")
+    parser.add_argument("--harmonics", type=int, default=0,
+                        help="also print the output's distortion up to this harmonic")
     arguments = parser.parse_args()
     start, stop, tone = arguments.start, arguments.stop, arguments.tone
     folder = measure.run_folder([arguments.folder] if arguments.folder else [], 0)
@@ -27,9 +29,14 @@ def main():
         amplitude_out = measure.tone_amplitude(time, vout, tone, start, stop, others=arguments.other)
         if amplitude_in <= 0 or amplitude_out <= 0:
             raise measure.MeasureError("tone.txt: no tone found")
+        if arguments.harmonics:
+            distortion = measure.harmonic_distortion(time, vout, tone, start, stop, arguments.harmonics)
     except measure.MeasureError as error:
         sys.exit(f"post_tone: {error}")
     print(f"gain_db = {20 * math.log10(amplitude_out / amplitude_in):.4f}")
+    if arguments.harmonics:
+        print(f"thd_pct = {100 * distortion:.4f}")
+        print(f"vout_pp_mv = {2e3 * amplitude_out:.3f}")
 
 
 if __name__ == "__main__":

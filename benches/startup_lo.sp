@@ -41,11 +41,11 @@ let current_final = -i(vddsettled)
 print mid_final > final.txt
 print cm_final >> final.txt
 print current_final >> final.txt
-save v(xdut.xota.vmid) v(outp) v(outn) i(vdd)
+save v(xdut.xota.vmid) v(outp) v(outn) i(vdd) v(settle)
 tran 2u 4m 0 2u
 let mid = v(xdut.xota.vmid)
 let cm = (v(outp) + v(outn)) / 2
 let current = -i(vdd)
-wrdata startup.txt mid cm current
+wrdata startup.txt mid cm current v(settle)
 .endc
 .end

@@ -225,7 +225,10 @@ XMp6u2 stop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 
 XMp6u3 stop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp6u4 stop vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long M6 copy, its extra Vsg over M6 sets M4 Vsd
-XM6c vbc6 vbc6 stop stop sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L = 6 splits the top inverter's room evenly between M3 and M4 (0.25 V each at
+* ss 0 C), so that a gate held 0.17 V off its bias after a release leaves both
+* saturated.
+XM6c vbc6 vbc6 stop stop sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * eighth-unit sink, four reference units in series against four pmos units
 XMs6u1 vbc6 vbn s6a vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs6u2 s6a vbn s6b vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

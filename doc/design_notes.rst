@@ -245,3 +245,55 @@ found to let a second tone leak into the amplitude through its drift term (up
 to 0.3 dB), so it now fits the 50 Hz tone beside the measured one. The row is
 listed as unmet in signoff/pending. The gates store the input common mode at
 release, and at ss the peak that follows leaves M1 too little Vds.
+
+A probe of that run showed that M3, not M1, sets the loss. At the peak the gates
+sit about 0.17 V above their stored level, the mid node follows them, and M3's
+Vds falls from 0.19 V to 26 mV while M4 keeps 0.31 V. The M6 copy in the vbc6
+generator (0.42 by 12 µm) gave M4 the larger share of the top inverter's room.
+At L = 6 µm both have about 0.25 V at ss and 0 C, and cm_wake reads 25.79 dB
+(extracted core). The opposite case, settle released at a peak and the gain
+read at the trough, reads 25.73 dB with the new copy and 25.82 dB with the old
+one. L = 4 µm gave 25.85 dB and 25.63 dB, so 6 µm was kept as the balance.
+
+The shorter M6 copy costs CMRR. The 20-seed run at tt reads 72.8 dB worst
+(whole run, extracted core) against 78.6 dB before, because M4 keeps less Vsd
+and so less output resistance. The stretch row (70 dB) still holds.
+
+Low-range start-up at ff and 70 C
+---------------------------------
+
+startup_lo judges the mid node, the output common mode and the supply current
+against a DC solution of a settled copy. At ff_70C_1v98 the supply current was
+still 252 nA, against 210 nA at DC, 4 ms after the ramp, so the bench gives no
+value there. The bias lines of both copies agree to 0.1 mV at that time. The
+difference is on g4, which sits 41 mV below vb4 in the running copy. After the
+release the pseudo-resistor of each gate carries a few tens of pA while its mid
+node finds its level, and at ff and 70 C that moves the 2.1 pF gate by tens of
+millivolts before the 1 s time constant of the pseudo-resistor brings it back.
+The top node follows g4, and in the low range the extra 42 nA is 20 % of the
+supply current (3 % in the high range, inside the start-up row). The gain is not
+affected. The row stays in signoff/pending with this analysis and no second
+attempt.
+
+The crossing run shows what stores the wrong level. At ss_70C_1v62_rc_low the
+start-up bench reads the mid node 11 mV below its DC value at the end of the
+record. A probe of that run shows vb2, vb3 and vb4 still 11 mV, 12 mV and 18 mV
+from final when settle falls 20 µs after boost, because the gates load the
+lines while settle is high and the generators have dropped back to their
+normal current. Each line reaches its final level within about 30 µs once the
+gates are released, but the gates keep what they stored. The same start-up
+bench fails in this way at four of the ten crossings, and the low-range case
+above is probably the same mechanism. In the 20 µs gap vb3 moved by only
+0.3 mV, so a longer gap would have to last hundreds of microseconds. A line
+that settles at its boosted speed while the gates are still held is the fix to
+try, and it changes the bias architecture. It is not built.
+
+Model common mode in power-down
+-------------------------------
+
+The first model held its outputs at 0 V in power-down and scaled the common-mode
+rate with the bias. At count 0 it then woke 25 µs later than the transistors
+(80 µs against 55 µs at tt), whose outputs rest at a level set by leakage
+(1.60 V at tt, 0.22 V at ss and 1.98 V at ff). The model now takes that level
+as the parameter vcm_pd from the same start-up run, and the common mode settles
+with tau_cm alone.

@@ -1,5 +1,6 @@
-"""Datasheet plots from schematic runs at tt_27C_1v80 (make plots)"""
+"""Datasheet plots from the whole sign-off run (make plots)"""
 
+import csv
 import sys
 from pathlib import Path
 
@@ -13,57 +14,103 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
-RUNS = ROOT / "build" / "signoff"
-CORNER = "tt_27C_1v80"
+RUN = ROOT / "build" / "signoff" / "gaivo" / "spec"
+TYPICAL = "tt_27C_1v80"
+CORNERS = ["tt_27C_1v80", "ss_0C_1v62", "ff_70C_1v98"]
+SOURCE = "extracted core, signoff run signoff/gaivo.toml"
 
 
-def run_file(bench, name):
-    return RUNS / f"gaivo.sim.{bench}" / "spec" / bench / CORNER / name
+def run_file(bench, corner, name):
+    path = RUN / bench / corner / name
+    if not path.is_file():
+        raise measure.MeasureError(f"{path.relative_to(ROOT)} is missing; run make signoff first")
+    return path
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name)
+    plt.close(figure)
+    print(f"plots: wrote doc/{name}")
 
 
 def plot_gain():
-    # draw both ranges on one frequency axis
+    # draw both ranges at every corner
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for bench, label in (("ac_hi", "high range"), ("ac_lo", "low range")):
-        frequency, (transfer,) = measure.read_table(run_file(bench, "ac.txt"), ["transfer"])
-        axis.semilogx(frequency, 20 * np.log10(np.abs(transfer)), label=label)
-    axis.set_xlim(0.01, 1e6)
+    for bench, style in (("ac_hi", "-"), ("ac_lo", "--")):
+        for corner in CORNERS:
+            frequency, (transfer,) = measure.read_table(run_file(bench, corner, "ac.txt"), ["transfer"])
+            range_name = "high" if bench == "ac_hi" else "low"
+            axis.semilogx(frequency, 20 * np.log10(np.abs(transfer)), style, label=f"{range_name}, {corner}")
+    axis.set_xlim(0.1, 1e6)
     axis.set_ylim(-20, 30)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("differential gain (dB)")
-    axis.set_title(f"Gain, schematic, {CORNER}")
+    axis.set_title(f"Gain, {SOURCE}", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "gain_tt.png")
-    print("plots: wrote doc/gain_tt.png")
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, "gain.png")
+
+
+def plot_noise():
+    # input-referred density at every corner
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner in CORNERS:
+        frequency, (density,) = measure.read_table(run_file("noise_hi", corner, "noise.txt"), ["inoise_spectrum"])
+        axis.loglog(frequency, density * 1e9, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/√Hz)")
+    axis.set_title(f"Input-referred noise, high range, {SOURCE}", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "noise.png")
 
 
 def plot_wake():
-    # show the outputs from power-down to a settled tone
-    time, (outp, outn, settle) = measure.read_table(run_file("wake", "wake.txt"),
+    # outputs from power-down to a settled tone
+    time, (outp, outn, settle) = measure.read_table(run_file("wake", TYPICAL, "wake.txt"),
                                                     ["v(outp)", "v(outn)", "v(settle)"])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
     top.plot(time * 1e6, (outp + outn) / 2, label="output common mode")
     top.plot(time * 1e6, settle / 2, label="settle / 2")
     top.set_ylabel("V")
-    top.legend(loc="upper right")
-    top.set_title(f"Wake-up from power-down, schematic, {CORNER}")
+    top.legend(loc="lower right", fontsize=8)
+    top.set_title(f"Wake-up from power-down, {TYPICAL}, {SOURCE}", fontsize=9)
     bottom.plot(time * 1e6, (outp - outn) * 1e3)
     bottom.set_ylabel("differential output (mV)")
-    bottom.set_xlabel("time (us), enable at 20 us")
+    bottom.set_xlabel("time (µs), enable at 20 µs")
     for axis in (top, bottom):
         axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "wake_tt.png")
-    print("plots: wrote doc/wake_tt.png")
+    save(figure, "wake.png")
+
+
+def plot_cmrr():
+    # one point for each mismatch seed
+    with open(run_file(".", ".", "values.csv"), newline="") as handle:
+        values = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "cmrr"]
+    if len(values) != 20:
+        raise measure.MeasureError(f"values.csv holds {len(values)} CMRR seeds, expected 20")
+    figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=100)
+    axis.plot(range(1, 21), values, "o")
+    axis.axhline(70, color="gray", linestyle="--", label="70 dB")
+    axis.axhline(float(np.median(values)), color="tab:green", linestyle=":",
+                 label=f"median {np.median(values):.1f} dB")
+    axis.set_xticks(range(1, 21))
+    axis.set_xlabel("mismatch seed")
+    axis.set_ylabel("CMRR at 1 kHz (dB)")
+    axis.set_title(f"CMRR over 20 seeds, {TYPICAL}, {SOURCE}", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, "cmrr.png")
 
 
 def main():
     try:
         plot_gain()
+        plot_noise()
         plot_wake()
-    except measure.MeasureError as error:
+        plot_cmrr()
+    except (OSError, measure.MeasureError) as error:
         sys.exit(f"plots: {error}")
 
 

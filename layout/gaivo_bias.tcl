@@ -41,7 +41,7 @@ set top_boost_l 10
 set m4_boost_w 8
 set m4_boost_l 2
 set m6_copy_w 0.42
-set m6_copy_l 12
+set m6_copy_l 6
 set mim_w 22
 set mim_l 22
 

@@ -179,8 +179,9 @@ def number(text):
 
 def parse_run(bench, corner_name, returncode, output, expected_rows):
     """Return the figures, the row verdicts and the failures of one signoff sim run."""
-    figures, rows, failures, statements = {}, {}, [], []
+    figures, rows, failures, statements, mismatch = {}, {}, [], [], []
     prefix = f"{bench} {corner_name}: "
+    mismatch_prefix = f"{bench} {corner_name} mismatch: "
     figure_lines = 0
     for line in output.splitlines():
         line = line.strip()
@@ -195,6 +196,10 @@ def parse_run(bench, corner_name, returncode, output, expected_rows):
                 figures.update((match.group(1), value) for match, value in zip(matches, values))
             else:
                 failures.append(line[len(prefix):])
+            continue
+        # keep the spread of a row with samples, which signoff runs at the crossing too
+        if line.startswith(mismatch_prefix):
+            mismatch.append(line[len(mismatch_prefix):])
             continue
         row = ROW.match(line)
         if row:
@@ -214,7 +219,8 @@ def parse_run(bench, corner_name, returncode, output, expected_rows):
     failures += [f"row {name} has no verdict" for name in expected_rows if name not in rows]
     if returncode != 0 and not failures and not any(verdict == "missed" for verdict, _, _ in rows.values()):
         failures.append(f"signoff sim exited with {returncode} and said why nowhere")
-    return {"figures": figures, "rows": rows, "failures": failures, "statements": statements}
+    return {"figures": figures, "rows": rows, "failures": failures, "statements": statements,
+            "mismatch": mismatch}
 
 
 def run_all(jobs, expected_rows, log):
@@ -250,7 +256,8 @@ def run_all(jobs, expected_rows, log):
                 parsed = parse_run(bench, corner_name, returncode, result.stdout + result.stderr,
                                    expected_rows[bench])
             except Exception as error:
-                parsed = {"figures": {}, "rows": {}, "failures": [f"crossings crashed: {error!r}"], "statements": []}
+                parsed = {"figures": {}, "rows": {}, "failures": [f"crossings crashed: {error!r}"], "statements": [],
+                          "mismatch": []}
 
             with condition:
                 results[job] = dict(parsed, returncode=returncode)
@@ -273,6 +280,7 @@ def run_all(jobs, expected_rows, log):
 
 def run_line(bench, corner_name, result):
     parts = [", ".join(f"{name}={value:g}" for name, value in result["figures"].items()) or "no figures"]
+    parts += [f"mismatch {spread}" for spread in result["mismatch"]]
     parts += [f"{name} {verdict}: {detail}" for name, (verdict, _, detail) in result["rows"].items()]
     if result["failures"]:
         parts.append(f"FAILED, signoff sim exit {result['returncode']}: " + " / ".join(result["failures"]))

@@ -6,36 +6,50 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "runs/records.toml"
-CORNER = "tt_27C_1v80"
-ABOUT = {
-    "range_change": "1 kHz gain from 300 us to 1.3 ms after range rises from the low to the high range while enabled",
-    "wake_count0": "wake-up from power-down with count = 0, high range",
+TYPICAL = "tt_27C_1v80"
+CORNERS = ["tt_27C_1v80", "ss_0C_1v62", "ff_70C_1v98"]
+
+# bench: configuration, source of the blocks, runs as (corner, samples), what it records
+RECORDS = {
+    "range_change": ("runs/records.toml", "schematic", [(TYPICAL, 0)],
+                     "1 kHz gain from 300 us to 1.3 ms after range rises from the low to the high range while enabled"),
+    "wake_count0": ("runs/records.toml", "schematic", [(TYPICAL, 0)],
+                    "wake-up from power-down with count = 0, high range"),
+    "psrr": ("signoff/gaivo.toml", "extracted core", [(corner, 0) for corner in CORNERS] + [(TYPICAL, 20)],
+             "supply rejection at 1 kHz in both ranges, to the differential output and to the output common mode"),
+    "thd_lo": ("signoff/gaivo.toml", "extracted core", [(corner, 0) for corner in CORNERS],
+               "distortion of a 5 mVpp 100 Hz tone, harmonics 2 to 5, low range"),
 }
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ABOUT:
-        sys.exit(f"usage: record.py {'|'.join(ABOUT)}")
+    if len(sys.argv) != 2 or sys.argv[1] not in RECORDS:
+        sys.exit(f"usage: record.py {'|'.join(RECORDS)}")
     bench = sys.argv[1]
+    config, source, runs, about = RECORDS[bench]
 
     # run the bench and keep every line it prints
-    print(f"record: {bench} at {CORNER}")
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", CORNER],
-                            cwd=ROOT, capture_output=True, text=True)
-    output = (result.stdout + result.stderr).strip()
-    print(output)
-
-    # write the record, failures too
     stamp = datetime.date.today().isoformat()
     lines = [
         f"# Written by runs/record.py {bench} (make runs) on {stamp}; do not edit.",
-        f"# {ABOUT[bench]}, schematic, {CORNER}",
-        f"# signoff sim exit status: {result.returncode}",
-        output,
+        f"# {about}, {source}, signoff sim with {config}",
     ]
+    failed = 0
+    for corner, samples in runs:
+        command = ["signoff", "sim", config, bench, "--corner", corner] + (["--samples", str(samples)] if samples else [])
+        print(f"record: {' '.join(command)}", flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        output = (result.stdout + result.stderr).strip()
+        print(output)
+        failed += result.returncode != 0
+
+        # keep failures too
+        lines += [f"# {' '.join(command)}: exit status {result.returncode}", output]
+
     (ROOT / "runs" / f"{bench}.txt").write_text("\n".join(lines) + "\n")
     print(f"record: wrote runs/{bench}.txt")
+    if failed:
+        sys.exit(f"record: {failed} of {len(runs)} runs failed")
 
 
 if __name__ == "__main__":

@@ -232,6 +232,39 @@ def test_tone_amplitude_garbled():
         measure.tone_amplitude(time, np.where(time > 0.005, np.nan, signal), 1e3, 0.001, 0.009)
 
 
+# harmonic distortion
+
+@pytest.mark.parametrize("second, third", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_harmonic_distortion_known(second, third):
+    # 0.2 % and 0.1 % of a 50 mV tone give 0.2236 %, whichever harmonic is larger.
+    time = jittered_time(0.062, 10e-6, seed=21)
+    phase = 2 * np.pi * 100 * time
+    signal = (0.9 + 0.05 * np.sin(phase) + 0.05 * second * np.sin(2 * phase + 0.3)
+              + 0.05 * third * np.sin(3 * phase + 1.2) + 0.002 * time)
+    distortion = measure.harmonic_distortion(time, signal, 100, 0.02, 0.06)
+    print(f"distortion: {distortion * 100:.5f} %")
+    assert distortion == pytest.approx(math.hypot(second, third), rel=1e-3)
+
+
+def test_harmonic_distortion_stops_at_its_last_harmonic():
+    time = jittered_time(0.062, 10e-6, seed=22)
+    phase = 2 * np.pi * 100 * time
+    signal = 0.05 * np.sin(phase) + 0.05e-2 * np.sin(6 * phase)
+    assert measure.harmonic_distortion(time, signal, 100, 0.02, 0.06) < 1e-4
+    assert measure.harmonic_distortion(time, signal, 100, 0.02, 0.06, harmonics=6) == pytest.approx(1e-2, rel=1e-3)
+
+
+def test_harmonic_distortion_garbled():
+    time = jittered_time(0.062, 10e-6, seed=23)
+    signal = 0.05 * np.sin(2 * np.pi * 100 * time)
+    with pytest.raises(MeasureError, match="harmonics must be"):
+        measure.harmonic_distortion(time, signal, 100, 0.02, 0.06, harmonics=1)
+    with pytest.raises(MeasureError, match="no fundamental"):
+        measure.harmonic_distortion(time, np.zeros_like(time), 100, 0.02, 0.06)
+    with pytest.raises(MeasureError, match="holds nan"):
+        measure.harmonic_distortion(time, np.where(time > 0.03, np.nan, signal), 100, 0.02, 0.06)
+
+
 # wake-up, cycle by cycle
 
 ENABLE = 100e-6
@@ -761,3 +794,69 @@ def test_worst_against_limits_garbled():
         measure.worst_against_limits([], maximum=3)
     with pytest.raises(MeasureError, match="worst maximum: not a number"):
         measure.worst_against_limits([1.0], maximum="high")
+
+
+# start-up with the release of fast-settle
+
+STARTUP_ENABLE = 1.05e-3
+
+
+def write_startup_run(folder, release=1.15e-3, settled=1.4e-3, settle_column=True):
+    time = np.arange(0, 3e-3, 1e-6)
+    current = np.where(time < settled, 3e-7, 1.5e-7)
+    mid = np.full_like(time, 0.9)
+    cm = np.where(time < STARTUP_ENABLE + 50e-6, 0.5, 0.9)
+    settle = np.where((time > STARTUP_ENABLE) & (time < release), 1.8, 0.0)
+    names = ["time", "mid", "cm", "current"]
+    columns = [time, mid, cm, current]
+    if settle_column:
+        names.append("v(settle)")
+        columns.append(settle)
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(columns)]
+    (folder / "startup.txt").write_text("\n".join(lines) + "\n")
+    (folder / "final.txt").write_text("mid_final = 0.9\ncm_final = 0.9\ncurrent_final = 1.5e-7\n")
+
+
+def run_post_startup(folder, release=True):
+    arguments = [sys.executable, str(ROOT / "benches" / "post_startup.py"), str(STARTUP_ENABLE)]
+    arguments += ["--release"] if release else []
+    result = subprocess.run(arguments + [str(folder)], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin", "SIGNOFF_VDD": "1.8"})
+    print(f"post_startup: exit {result.returncode}, {result.stdout.strip()!r} {result.stderr.strip()!r}")
+    return result
+
+
+@pytest.mark.parametrize("release, settled", [(1.15e-3, 1.4e-3), (1.35e-3, 1.2e-3)])
+def test_post_startup_time_after_release(tmp_path, release, settled):
+    write_startup_run(tmp_path, release=release, settled=settled)
+    result = run_post_startup(tmp_path)
+    assert result.returncode == 0
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["t_start_us"] == pytest.approx((settled - STARTUP_ENABLE) * 1e6, abs=1.5)
+    assert figures["t_release_us"] == pytest.approx((release - STARTUP_ENABLE) * 1e6 - 0.025, abs=1.0)
+    assert figures["t_after_release_us"] == pytest.approx((settled - release) * 1e6, abs=2.0)
+
+
+def test_post_startup_without_release(tmp_path):
+    write_startup_run(tmp_path, settle_column=False)
+    result = run_post_startup(tmp_path, release=False)
+    assert result.returncode == 0
+    assert "t_release_us" not in result.stdout
+    assert float(result.stdout.split("t_start_us = ")[1]) == pytest.approx(350, abs=1.5)
+
+
+@pytest.mark.parametrize("damage", ["no_settle", "garbled", "never_released"])
+def test_post_startup_release_fails(tmp_path, damage):
+    if damage == "no_settle":
+        write_startup_run(tmp_path, settle_column=False)
+    elif damage == "never_released":
+        write_startup_run(tmp_path, release=4e-3)
+    else:
+        write_startup_run(tmp_path)
+        lines = (tmp_path / "startup.txt").read_text().splitlines()
+        lines[500] = lines[500].replace("e", "x", 1)
+        (tmp_path / "startup.txt").write_text("\n".join(lines) + "\n")
+    result = run_post_startup(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "post_startup:" in result.stderr

@@ -1,0 +1,355 @@
+"""Real-number model against the transistors"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+
+import measure  # noqa: E402
+import measure_model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+MODEL_SOURCES = ["rtl/gaivo_seq.sv", "model/gaivo_model.sv", "model/gaivo_model_tb.sv"]
+SEQUENCER_FILES = [ROOT / "build" / "rtl" / "gaivo_seq_cosim.so", ROOT / "build" / "rtl" / "gaivo_seq_cosim.spice"]
+
+# stimulus of the wake bench
+ENABLE_TIME = 20e-6
+ENABLE_RISE = 50e-9
+WAKE_TONE = 5e3
+WAKE_VPP = 1e-3
+WAKE_COUNT = 6
+WAKE_STOP = 1.3e-3
+ADC_LOAD = 2e-12
+
+# tones of the frequency response, and the time the model gets to settle first
+MIDBAND = {1: 200.0, 0: 50.0}
+SEARCH = {1: (1e3, 100e3), 0: (50.0, 5e3)}
+SETTLED = {1: 1e-3, 0: 5e-3}
+MEASURED = {1: 1e-3, 0: 10e-3}
+SEARCH_STEPS = 10
+
+PARAMETERS = ["cs", "cf", "cg", "cl_hi", "cl_lo", "gm_hi", "gm_lo", "go_hi", "go_lo", "r_pseudo", "vcm",
+              "t_ready_hi", "t_ready_lo", "tau_bias", "tau_cm", "vcm_pd"]
+SHOWN = {
+    "cs": ("cs_pf", 1e12), "cf": ("cf_pf", 1e12), "cg": ("cg_pf", 1e12),
+    "cl_hi": ("cl_hi_pf", 1e12), "cl_lo": ("cl_lo_pf", 1e12),
+    "gm_hi": ("gm_hi_us", 1e6), "gm_lo": ("gm_lo_us", 1e6),
+    "go_hi": ("go_hi_ns", 1e9), "go_lo": ("go_lo_ns", 1e9),
+    "r_pseudo": ("r_pseudo_gohm", 1e-9), "vcm": ("vcm_v", 1.0),
+    "t_ready_hi": ("t_ready_hi_us", 1e6), "t_ready_lo": ("t_ready_lo_us", 1e6),
+    "tau_bias": ("tau_bias_us", 1e6), "tau_cm": ("tau_cm_us", 1e6), "vcm_pd": ("vcm_pd_v", 1.0),
+}
+
+NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR)\b|\bcan't find\b|\bcould not\b|\bsimulation\(s\) aborted\b",
+                           re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(text):
+    print(f"model: {text}", flush=True)
+
+
+def environment():
+    values = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        value = os.environ.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set; run this bench through signoff")
+        values[name] = value
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[name]).is_file():
+            raise BenchError(f"{name} names no file: {values[name]}")
+    return values
+
+
+def run_deck(name, folder, env, params=""):
+    """Write a deck from its template in benches/model and run it in folder."""
+    text = (DECKS / f"{name}.sp").read_text()
+    text = (text.replace("@HEADER@", env["SIGNOFF_HEADER"]).replace("@NETLIST@", env["SIGNOFF_NETLIST"])
+            .replace("@ROOT@", str(ROOT)).replace("@PARAMS@", params))
+    left = re.search(r"@[A-Z]+@", text)
+    if left:
+        raise BenchError(f"{name}.sp: placeholder {left.group(0)} is left in the deck")
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+
+    log(f"ngspice {name}")
+    with open(folder / f"{name}.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice {name} exited with status {result.returncode}, see {name}.log")
+    errors = [line.strip() for line in output.splitlines() if NGSPICE_ERROR.search(line)]
+    if errors:
+        raise BenchError(f"ngspice {name}: {errors[0][:120]}")
+
+
+def value(folder, file, name):
+    return measure.read_value(folder / file, name)
+
+
+# block runs
+
+def closed_loop(folder, env):
+    run_deck("closed_loop", folder, env)
+    levels = {}
+    for suffix in ("hi", "lo"):
+        for name in ("vcm", "line2", "line3", "line4", "gate1", "gate2", "gate3", "gate4"):
+            levels[f"{name}_{suffix}"] = value(folder, f"op_{suffix}.txt", name)
+    bands = {}
+    for suffix in ("hi", "lo"):
+        frequency, (transfer,) = measure.read_table(folder / f"ac_{suffix}.txt", ["transfer"])
+        bands[suffix] = measure.band(frequency, transfer)
+    return levels, bands
+
+
+def core_fixture(folder, env, params):
+    run_deck("core_fixture", folder, env, params)
+    return {name: value(folder, "core.txt", name)
+            for name in ("gm_hi", "gm_lo", "go_hi", "go_lo", "c_gate_hi", "c_out_hi", "c_out_lo")}
+
+
+def capnet_fixture(folder, env, params):
+    run_deck("capnet_fixture", folder, env, params)
+    return {name: value(folder, "capnet.txt", name) for name in ("cs", "cf", "c_gate", "c_out_hi", "c_out_lo")}
+
+
+def startup(folder, env, vcm, supply):
+    run_deck("startup", folder, env)
+    timing = {}
+    for suffix in ("hi", "lo"):
+        time, (ready, outp, outn, core) = measure.read_table(
+            folder / f"startup_{suffix}.txt", ["v(ready)", "v(outp)", "v(outn)", "core"])
+        edge = ENABLE_TIME + ENABLE_RISE / 2
+        timing[f"t_ready_{suffix}"] = measure_model.first_rise(time, ready, edge, supply / 2) - edge
+        if suffix == "hi":
+            # The OTA's ground lead carries the bottom-tail current, positive into the lead.
+            final = measure.time_average(time, core, time[-1] - 50e-6, time[-1])
+            timing["tau_bias"] = measure_model.recovery_time(time, core, edge, final)
+            timing["tau_cm"] = measure_model.settling_constant(time, (outp + outn) / 2, edge, vcm, 0.010)
+            timing["cm_power_down"] = float((outp[0] + outn[0]) / 2)
+    return timing
+
+
+def derive_parameters(folder, env, supply):
+    log("closed loop: operating point and transfer")
+    levels, bands = closed_loop(folder, env)
+    params = ".param " + " ".join(f"{name}={number:.9g}" for name, number in levels.items())
+
+    log("core fixture: transconductance and output conductance")
+    core = core_fixture(folder, env, params)
+    log("capacitor network fixture: capacitances")
+    capnet = capnet_fixture(folder, env, params)
+    log("start-up: ready, core current and common mode")
+    timing = startup(folder, env, levels["vcm_hi"], supply)
+
+    # assemble the model's parameters
+    # The feedback capacitors carry their own current in the load measurement,
+    # so cf is taken off the output's total.
+    cf = capnet["cf"]
+    parameters = {
+        "cs": capnet["cs"],
+        "cf": cf,
+        "cg": capnet["c_gate"] - capnet["cs"] - cf + core["c_gate_hi"],
+        "cl_hi": ADC_LOAD + capnet["c_out_hi"] - cf + core["c_out_hi"],
+        "cl_lo": ADC_LOAD + capnet["c_out_lo"] - cf + core["c_out_lo"],
+        "gm_hi": core["gm_hi"],
+        "gm_lo": core["gm_lo"],
+        "go_hi": core["go_hi"],
+        "go_lo": core["go_lo"],
+        # The model's lower edge is 1 / (2 pi r_pseudo cf), so r_pseudo is set
+        # from the transistors' lower edge, gmin and junctions included.
+        "r_pseudo": 1 / (2 * math.pi * bands["hi"][1] * cf),
+        "vcm": levels["vcm_hi"],
+        "t_ready_hi": timing["t_ready_hi"],
+        "t_ready_lo": timing["t_ready_lo"],
+        "tau_bias": timing["tau_bias"],
+        "tau_cm": timing["tau_cm"],
+        "vcm_pd": timing["cm_power_down"],
+    }
+    for name, number in parameters.items():
+        if not (math.isfinite(number) and number > 0):
+            raise BenchError(f"derived parameter {name} is {number:g}, not a positive number")
+    extras = {"cm_power_down": timing["cm_power_down"], "bands": bands}
+    return parameters, extras
+
+
+# model runs
+
+def compile_model(folder):
+    for source in MODEL_SOURCES:
+        if not (ROOT / source).is_file():
+            raise BenchError(f"{source} is missing")
+    binary = folder / "model.vvp"
+    log("iverilog: compiling the model")
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / source) for source in MODEL_SOURCES],
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if result.returncode != 0 or not binary.is_file():
+        raise BenchError(f"iverilog failed: {(result.stdout + result.stderr).strip()[:400]}")
+    return binary
+
+
+def run_model(binary, folder, name, parameter_file, range_level, count, tone, vpp, stop, sample):
+    trace = folder / f"{name}.txt"
+    trace.unlink(missing_ok=True)
+    arguments = ["vvp", "-n", str(binary), f"+params={parameter_file}", f"+trace={trace}",
+                 f"+range={range_level}", f"+count={count}", f"+enable_us={ENABLE_TIME * 1e6:.6g}",
+                 f"+tone_hz={tone:.9g}", f"+tone_vpp={vpp:.9g}", f"+stop_us={stop * 1e6:.9g}",
+                 f"+sample_ns={sample * 1e9:.6g}"]
+    with open(folder / f"{name}.log", "w") as handle:
+        result = subprocess.run(arguments, cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL)
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"\b(FATAL|ERROR)\b", output, re.IGNORECASE):
+        raise BenchError(f"model run {name} failed (status {result.returncode}): {output.strip()[-300:]}")
+    return measure_model.read_trace(trace)
+
+
+def tone_gain_db(binary, folder, parameter_file, range_level, frequency, name):
+    """Return the model's gain in dB for a settled tone."""
+    start = SETTLED[range_level]
+    periods = max(2, math.ceil(MEASURED[range_level] * frequency))
+    stop = start + periods / frequency
+    sample = min(20e-6, max(50e-9, 1 / frequency / 200))
+    trace = run_model(binary, folder, name, parameter_file, range_level, WAKE_COUNT, frequency, WAKE_VPP,
+                      stop + 10 * sample, sample)
+    amplitude = measure.tone_amplitude(trace["time_s"], trace["voutp"] - trace["voutn"], frequency, start, stop)
+    return 20 * math.log10(amplitude / (WAKE_VPP / 2))
+
+
+def upper_edge(binary, folder, parameter_file, range_level, midband_db):
+    """Return the frequency at which the model's gain is 3 dB below its mid-band gain."""
+    level = midband_db + measure.HALF_POWER_DB
+    low, high = SEARCH[range_level]
+    label = "hi" if range_level else "lo"
+    gain_low = tone_gain_db(binary, folder, parameter_file, range_level, low, f"edge_{label}_start")
+    gain_high = tone_gain_db(binary, folder, parameter_file, range_level, high, f"edge_{label}_end")
+    if not gain_low > level > gain_high:
+        raise BenchError(f"upper edge, range {range_level}: {gain_low:.3f} dB at {low:g} Hz and {gain_high:.3f} dB "
+                         f"at {high:g} Hz do not bracket {level:.3f} dB")
+
+    # bisect in log frequency, then interpolate between the last two
+    for step in range(SEARCH_STEPS):
+        middle = math.sqrt(low * high)
+        gain = tone_gain_db(binary, folder, parameter_file, range_level, middle, f"edge_{label}_{step}")
+        if gain > level:
+            low, gain_low = middle, gain
+        else:
+            high, gain_high = middle, gain
+    fraction = (gain_low - level) / (gain_low - gain_high)
+    return 10 ** (math.log10(low) + fraction * (math.log10(high) - math.log10(low)))
+
+
+def model_wake(binary, folder, parameter_file, count=WAKE_COUNT):
+    """Return the model's wake-up, release and ready times in us and its settled amplitude."""
+    sample = 500e-9
+    settled = run_model(binary, folder, f"wake_settled_{count}", parameter_file, 1, count, WAKE_TONE, WAKE_VPP,
+                        5e-3, sample)
+    cm_final, amplitude_final = measure_model.tail_finals(
+        settled["time_s"], settled["voutp"], settled["voutn"], WAKE_TONE)
+    trace = run_model(binary, folder, f"wake_model_{count}", parameter_file, 1, count, WAKE_TONE, WAKE_VPP,
+                      WAKE_STOP, sample)
+    time = trace["time_s"]
+    release = measure_model.release_time(time, trace["settle"], ENABLE_TIME, 0.5)
+    wake = measure_model.wake_projection_us(time, trace["voutp"], trace["voutn"], ENABLE_TIME, release,
+                                            WAKE_TONE, cm_final, amplitude_final)
+    ready = measure_model.first_rise(time, trace["ready"], ENABLE_TIME, 0.5)
+    return wake, (release - ENABLE_TIME) * 1e6, (ready - ENABLE_TIME) * 1e6, amplitude_final
+
+
+# transistors
+
+def transistor_wake(folder, env, supply):
+    """Return the transistors' wake-up, release and ready times in us and their settled amplitude."""
+    for path in SEQUENCER_FILES:
+        if not path.is_file():
+            raise BenchError(f"{path.relative_to(ROOT)} is missing; run make seq-cosim")
+    run_deck("wake_tran", folder, env)
+    cm_final = value(folder, "final.txt", "cm_final")
+    amplitude_final = value(folder, "final.txt", "amplitude_final")
+    time, (outp, outn, settle, ready) = measure.read_table(
+        folder / "wake.txt", ["v(outp)", "v(outn)", "v(settle)", "v(ready)"])
+    edge = ENABLE_TIME + ENABLE_RISE / 2
+    release = measure_model.release_time(time, settle, edge, supply / 2)
+    wake = measure_model.wake_projection_us(time, outp, outn, ENABLE_TIME, release, WAKE_TONE,
+                                            cm_final, amplitude_final)
+    ready_time = measure_model.first_rise(time, ready, edge, supply / 2)
+    return wake, (release - ENABLE_TIME) * 1e6, (ready_time - ENABLE_TIME) * 1e6, amplitude_final
+
+
+def write_parameters(path, parameters, corner):
+    lines = [f"# model parameters from block runs at {corner}"]
+    lines += [f"{name} {parameters[name]:.9e}" for name in PARAMETERS]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+        supply = measure.corner_value("SIGNOFF_VDD")
+        log(f"corner {env['SIGNOFF_CORNER']}")
+
+        # derive the parameters and write them for the runner
+        parameters, extras = derive_parameters(folder, env, supply)
+        parameter_file = folder / "model_params.txt"
+        write_parameters(parameter_file, parameters, env["SIGNOFF_CORNER"])
+        log(f"parameters written to {parameter_file.name}")
+
+        # run the model
+        binary = compile_model(folder)
+        log("wake-up in the model, count 6")
+        wake_model_us, release_model_us, ready_model_us, amplitude_model = model_wake(binary, folder, parameter_file)
+        log("mid-band gain and upper edges in the model")
+        gain_hi = tone_gain_db(binary, folder, parameter_file, 1, MIDBAND[1], "gain_hi")
+        gain_lo = tone_gain_db(binary, folder, parameter_file, 0, MIDBAND[0], "gain_lo")
+        edge_hi = upper_edge(binary, folder, parameter_file, 1, gain_hi)
+        edge_lo = upper_edge(binary, folder, parameter_file, 0, gain_lo)
+
+        # run the transistors
+        log("wake-up on the transistors, count 6, sequencer RTL")
+        wake_tran_us, release_tran_us, ready_tran_us, amplitude_tran = transistor_wake(folder, env, supply)
+    except (BenchError, MeasureError, OSError) as error:
+        sys.exit(f"model: {error}")
+
+    # print the figures
+    error_pct = 100 * (wake_model_us - wake_tran_us) / wake_tran_us
+    print(f"wake_us = {wake_model_us:.2f}")
+    print(f"wake_tran_us = {wake_tran_us:.2f}")
+    print(f"wake_error_pct = {abs(error_pct):.2f}")
+    print(f"wake_error_signed_pct = {error_pct:.2f}")
+    print(f"release_us = {release_model_us:.2f}")
+    print(f"release_tran_us = {release_tran_us:.2f}")
+    print(f"ready_us = {ready_model_us:.2f}")
+    print(f"ready_tran_us = {ready_tran_us:.2f}")
+    print(f"amplitude_5khz_mv = {amplitude_model * 1e3:.4f}")
+    print(f"amplitude_5khz_tran_mv = {amplitude_tran * 1e3:.4f}")
+    print(f"gain_db = {gain_hi:.4f}")
+    print(f"gain_lo_db = {gain_lo:.4f}")
+    print(f"f_upper_hi_khz = {edge_hi / 1e3:.4f}")
+    print(f"f_upper_lo_hz = {edge_lo:.3f}")
+    bands = extras["bands"]
+    print(f"tran_gain_db = {bands['hi'][0]:.4f}")
+    print(f"tran_f_upper_hi_khz = {bands['hi'][2] / 1e3:.4f}")
+    print(f"tran_f_upper_lo_hz = {bands['lo'][2]:.3f}")
+    print(f"tran_f_lower_hz = {bands['hi'][1]:.4f}")
+    print(f"cm_power_down_v = {extras['cm_power_down']:.4f}")
+    for name in PARAMETERS:
+        shown, scale = SHOWN[name]
+        print(f"{shown} = {parameters[name] * scale:.5g}")
+
+
+if __name__ == "__main__":
+    main()

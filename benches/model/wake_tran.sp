@@ -1,0 +1,44 @@
+model wake: enable from power-down to a settled 5 kHz tone, high range, sequencer RTL
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/gaivo_top.spice
+.include @ROOT@/rtl/gaivo_seq.spice
+.include @ROOT@/benches/fixture.spice
+.include @ROOT@/benches/supply.spice
+.param count_value=6
+.param enable_time=20u
+.include @ROOT@/benches/sequencer.spice
+.include @ROOT@/benches/settled.spice
+
+* 1 mVpp 5 kHz tone from the enable edge
+vdiff d 0 dc 0 sin(0 0.5m 5k {enable_time})
+vcommon c 0 {vdd/2}
+Xelectrodes d c inp inn bench_electrodes
+
+* logic pins through 10 kOhm
+ven en_src 0 pulse(0 {vdd} {enable_time} 50n 50n 1 2)
+Ren en_src en 10k
+vrange range_src 0 {vdd}
+Rrange range_src range 10k
+
+Xdut vdd 0 inp inn outp outn ibias en range settle boost ready vddl outp outn vcmc vcmc vrep vrep gaivo_top
+Xload outp outn bench_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "wake_tran: settled copy"
+op
+let cm_final = (v(outp_settled) + v(outn_settled)) / 2
+print cm_final > final.txt
+ac lin 1 5k 5k
+let amplitude_final = 0.5m * mag(v(outp_settled) - v(outn_settled))
+print amplitude_final >> final.txt
+echo "wake_tran: enable at 20 us"
+save v(d) v(outp) v(outn) v(settle) v(ready)
+tran 0.5u 1.3m 0 0.5u
+let vin = v(d)
+wrdata wake.txt vin v(outp) v(outn) v(settle) v(ready)
+.endc
+.end

@@ -1,0 +1,169 @@
+GAIVO biopotential front end
+============================
+
+GAIVO is a capacitively coupled, fully differential front end for implantable
+and wearable recorders in SKY130. It amplifies an electrode signal by 20
+(26 dB) with at most 8 µVrms of input noise over 250 Hz to 10 kHz, and draws
+1.6 µW at 1.8 V. A stack-2 inverter-stacking OTA lets four input pairs per side
+share one bias current. You select a 10 kHz spike band or a 500 Hz ECG and
+field-potential band with the range pin, and you can power the front end down
+between recording bursts. With count 6 it wakes in 115 µs by the tone's
+fundamental (model bench) and passes the specification's cycle-by-cycle wake-up
+check at the 200 µs cycle.
+
+Block diagram
+-------------
+
+::
+
+    inp/inn ─ electrodes ─┬─ Cs/4 ×4 ─┐                        ┌── outp/outn (ADC)
+                          │  gaivo_capnet (Cs, Cf, pseudo-R, CL) │
+                          └─ g1..g4 p/n ─► gaivo_ota ────────────┤
+      gaivo_bias ── vbn vb2 vb3 vb4 vbc5 vbc6 ─►    ▲ vcmc       │
+      (reference ÷16, replica, 5T OTA,              │            │
+       VDD/2, ready, power-down, boost)    gaivo_cmfb ◄──────────┘
+      gaivo_settle ── shorts each pseudo-resistor while settle is high or en is low
+      gaivo_seq (SystemVerilog) ── settle, boost from ready, clk, range, count
+
+The input is split into four capacitors per side, each driving one gate of the
+stacked OTA (M1 to M4), and 0.1 pF feedback capacitors from the outputs close
+the loop at a gain of Cs/Cf = 20. Common-gate branches sum the signal currents
+of the two inverters into the outputs, so the outputs are loaded only by the
+load capacitors and the CMFB gates. The replica bias holds the OTA's mid node at
+half the supply, and the range pin divides every bias current by 16 and adds a
+load capacitor for the low range.
+
+Pins
+----
+
+========== ========= ===========================================================
+Pin        Direction Function
+========== ========= ===========================================================
+vdd, vss   supply    1.62 V to 1.98 V
+inp, inn   input     electrode inputs, AC coupled through the input capacitors
+outp, outn output    differential output, common mode VDD/2, for 2 pF each
+ibias      input     50 nA reference current into the IP
+en         input     1 runs, 0 powers down
+range      input     1 selects the 10 kHz band, 0 the 500 Hz band
+clk        input     100 kHz sequencer clock
+count[3:0] input     fast-settle length in steps (a step is 16 cycles in the low range)
+ready      output    the bias has started, releases the sequencer's reset
+========== ========= ===========================================================
+
+Operating conditions
+--------------------
+
+========================== ================= ===================================
+Parameter                  Range             Note
+========================== ================= ===================================
+Supply                     1.62 V to 1.98 V  hold en low until vdd is in range
+Temperature                0 °C to 70 °C
+Reference current          50 nA             from a high-impedance source
+Source impedance           10 kΩ per input   electrode model of the testbenches
+Output load                2 pF per output   the ADC
+Clock                      100 kHz
+========================== ================= ===================================
+
+Electrical characteristics
+--------------------------
+
+The table gives the minimum, typical and maximum over the three corners
+tt_27C_1v80, ss_0C_1v62 (res and cap high) and ff_70C_1v98 (res and cap low),
+or the worst, median and best of 20 mismatch seeds where the conditions say so.
+It is written by ``doc/characteristics.py`` from the whole
+``signoff run signoff/gaivo.toml``. Every figure comes from the extracted core
+(OTA, bias and CMFB) with the capacitor network and the settle switches on the
+schematic, and figures marked "sequencer RTL" run the sequencer through d_cosim.
+
+.. include:: characteristics.rst
+
+Supply rejection and distortion are recorded by ``make runs`` in
+``runs/psrr.txt`` and ``runs/thd_lo.txt`` (extracted core, ``signoff sim``).
+They gate nothing.
+
+================================= ================================= ============
+Parameter                         Conditions                        Value
+================================= ================================= ============
+PSRR to the differential output   1 kHz, high range, three corners  87.4 to 91.9 dB
+PSRR to the differential output   1 kHz, low range, three corners   76.8 to 80.5 dB
+PSRR to the differential output   1 kHz, 20 seeds at tt, high/low   40.9 / 40.5 dB worst
+Supply to output common mode      1 kHz, high range, tt             0.45 V/V
+Harmonic distortion, 2nd to 5th   5 mVpp, 100 Hz, low range         0.0013 to 0.013 %
+================================= ================================= ============
+
+The output common mode follows VDD/2, so half of a supply ripple appears on both
+outputs. A differential ADC rejects it. The distortion was simulated with
+nominal devices, whose symmetry cancels the even harmonics. It is highest at
+ff_70C_1v98 (0.013 %) and 0.0015 % at tt.
+
+.. image:: gain.png
+
+.. image:: noise.png
+
+.. image:: cmrr.png
+
+Power-up and wake-up
+--------------------
+
+Hold ``en`` low while the supply ramps, and raise it once vdd is inside its
+range. In power-down the bias, the OTA and the sequencer's rail are off, and the
+front end draws about 1 nA. After ``en`` rises the reference starts the bias,
+and ``ready`` rises once the replica's mid node is inside its window (about
+25 µs after ``en`` in the high range and 270 µs in the low range at tt). With
+count 6, settle falls 103 to 113 µs after ``en`` in the high range over the three
+corners, and 1213 µs (ss) to 1263 µs (tt) after it in the low range. The sequencer then
+holds fast-settle for ``count`` steps, which shorts each pseudo-resistor so that
+the gates reach their bias at once. ``boost`` runs the bias lines at 16 times
+their current until two steps before the release.
+
+.. image:: wake.png
+
+The plot shows a wake-up with count 6 in the high range at tt_27C_1v80. The
+differential output carries an offset of a few millivolts after the release,
+because settle samples the input at that moment. It decays through the
+pseudo-resistors.
+
+Setting count and switching range
+---------------------------------
+
+``count`` is a static strap. Each step is one clock cycle (10 µs) in the high
+range and 16 cycles in the low range. With count 6, settle falls 90 µs after
+``ready`` in the high range and 990 µs after it in the low range. A count below
+6 shortens the wake-up, but the gates may then carry part of the start-up
+transient into the passband. Count 0 releases the gates two cycles after
+``ready``.
+
+``range`` may change while the front end runs. The sequencer restarts
+fast-settle on every change, so the output is held for the new count before it
+is valid in the new band.
+
+=================== ========================== ====================================
+Event               settle                     boost
+=================== ========================== ====================================
+``ready`` rises     falls on edge 3 + S·count  falls on edge 3 + S·(count − 2), or
+                                               with settle when count < 2
+``range`` changes   rises on edge 3, falls on  rises on edge 3, falls on edge
+                    edge 4 + S·count           4 + S·(count − 2), or with settle
+``ready`` falls     rises at once              rises at once
+=================== ========================== ====================================
+
+Edge 1 is the first rising clock edge after the event, and S is 1 in the high
+range and 16 in the low range.
+
+Layout
+------
+
+The core is drawn from the PDK's device generators. The capacitor network stays
+on the schematic.
+
+============ ================================ ====================
+Block        Size                             Area
+============ ================================ ====================
+gaivo_ota    56.2 µm × 92.0 µm                5168 µm²
+gaivo_bias   144.8 µm × 203.5 µm              29471 µm²
+gaivo_cmfb   35.7 µm × 22.2 µm                792 µm²
+============ ================================ ====================
+
+.. image:: gaivo_ota_layout.png
+
+.. image:: gaivo_bias_layout.png

@@ -17,51 +17,63 @@ The circuit follows "A 1-V 0.25-µW Inverter Stacking Amplifier With 1.07 Noise 
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/gaivo.toml` of this tree at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the drawn core (OTA, bias, CMFB) extracted and the capacitor network and settle switches on the schematic. The worst corner is given. No figure comes from the model yet.
+The figures below come from one whole `signoff run signoff/gaivo.toml --release` of this tree at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the drawn core (OTA, bias, CMFB) extracted and the capacitor network and settle switches on the schematic. The worst corner is given. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum. The run ended SIGNOFF FAIL, because a release allows no open item and the low-range start-up row at ff_70C_1v98 is still open (`signoff/pending`). Every other row and the three planted faults of that configuration passed.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
-| peak gain, high range | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core |
+| peak gain, high range | 25 to 27 dB | 25.93 dB | ss_0C_1v62 | extracted core |
 | peak gain, low range | 25 to 27 dB | 25.93 dB | ff_70C_1v98 | extracted core |
-| input noise, 250 Hz to 10 kHz, high range | ≤ 8 µVrms | 7.33 µVrms | ff_70C_1v98 | extracted core, .noise |
-| upper −3 dB edge, high range | 10 to 20 kHz | 13.67 kHz (12.07 over 20 seeds) | ss_0C_1v62 | extracted core |
-| upper −3 dB edge, low range | 350 to 750 Hz | 511 Hz (493 over 20 seeds at ff) | ss_0C_1v62 | extracted core |
+| input noise, 250 Hz to 10 kHz, high range | ≤ 8 µVrms | 7.32 µVrms | ff_70C_1v98 | extracted core, .noise |
+| upper −3 dB edge, high range | 10 to 20 kHz | 13.67 kHz (11.81 over 20 seeds) | ss_0C_1v62 | extracted core |
+| upper −3 dB edge, low range | 350 to 750 Hz | 511 Hz (490 over 20 seeds at ff) | ss_0C_1v62 | extracted core |
 | supply power, high range | ≤ 4.7 µW at tt | 1.61 µW | tt_27C_1v80 | extracted core |
-| wake-up, high range | ≤ 300 µs | 200 µs | every corner | extracted core, RTL sequencer |
+| wake-up, high range | ≤ 300 µs | 200 µs (settle falls at 112.5 µs) | every corner | extracted core, RTL sequencer |
 | wake-up with a 100 mV common-mode step | ≤ 300 µs | 200 µs | every corner | extracted core, RTL sequencer |
 | power-down current | ≤ 20 nA at ff, 70 C | 1.13 nA | ff_70C_1v98 | extracted core |
-| gain after wake-up, whole circuit | 25 to 27 dB | 25.89 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain after wake-up, whole circuit | 25 to 27 dB | 25.91 dB | ff_70C_1v98 | extracted core, RTL sequencer |
+| gain at the common-mode peak after a release at its trough | 25 to 27 dB | 25.79 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain at the common-mode trough after a release at its peak | 25 to 27 dB | 25.50 dB | ff_70C_1v98 | extracted core, RTL sequencer |
 | phase margin, signal loop | ≥ 60° | 89.8° | ff_70C_1v98, low range | extracted core |
 | phase margin, common-mode loop | ≥ 45° | 57.6° | ff_70C_1v98, high range | extracted core |
 | phase margin, replica loop, settled and during fast-settle | ≥ 45° | 79.3° | ff_70C_1v98, high range | extracted core |
-| ready window margin, 20 seeds | ≥ 10 mV | 17.6 mV | ff_70C_1v98 | extracted bias |
+| ready window margin, 20 seeds | ≥ 10 mV | 18.4 mV | ff_70C_1v98 | extracted bias |
 | start-up after a supply ramp | ≤ 300 µs | 117.6 µs | ff_70C_1v98 | extracted core, RTL sequencer |
+| start-up after the release, low range | ≤ 300 µs | 5.0 µs at tt and ss, no value at ff (pending) | ff_70C_1v98 | extracted core, RTL sequencer |
 | NEF, stretch | ≤ 2.5 at tt | 2.45 | tt_27C_1v80 | extracted core |
-| CMRR at 1 kHz, 20 seeds, stretch | ≥ 70 dB | 78.6 dB | tt_27C_1v80 | extracted core, mismatch |
-| model wake-up error | ≤ 20 % | not built | | |
-| sequencer bench, reset test, flow | 0 failures, no negative slack | not built | | |
+| CMRR at 1 kHz, 20 seeds, stretch | ≥ 70 dB | 72.8 dB (median 86.4) | tt_27C_1v80 | extracted core, mismatch |
+| model wake-up against the transistors | ≤ 20 % | 0 % (115 µs and 115 µs at tt) | every corner | model and extracted core |
+| model gain | 25 to 27 dB | 25.95 dB | ss_0C_1v62 | model |
+| model upper edge, high range | 10 to 20 kHz | 13.82 kHz | ss_0C_1v62 | model |
+| model upper edge, low range | 350 to 750 Hz | 507 Hz | ss_0C_1v62 | model |
+| model wake-up | ≤ 300 µs | 115 µs | tt_27C_1v80, ff_70C_1v98 | model |
+| sequencer bench | 0 failures | 0 of 3181 checks | no analog corner | RTL around the model |
+| sequencer reset test | 0 unknown outputs | 0 of 55260 samples | no analog corner | RTL, Icarus |
+| sequencer flow, routing violations | 0 | 0 | | routed sequencer |
+| sequencer flow, setup and hold slack, 5 % derate | ≥ 0 ns | hold 0.159 ns (fast), setup 7996.5 ns (slow) | ss_100C_1v60, ff_n40C_1v95 Liberty | routed sequencer |
 
 The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ota.toml`, `gaivo_bias.toml`, `gaivo_cmfb.toml`), each with one row on the block alone.
 
 | block | area | own row |
 |---|---|---|
 | gaivo_ota | 56.2 µm × 92.0 µm (5168 µm²) | bottom-tail mirror ratio, 9.5 to 10.5 |
-| gaivo_bias | 142.2 µm × 202.9 µm (28842 µm²) | replica mid node against vref, ±10 mV |
+| gaivo_bias | 144.8 µm × 203.5 µm (29471 µm²) | replica mid node against vref, ±10 mV |
 | gaivo_cmfb | 35.7 µm × 22.2 µm (792 µm²) | common-mode detector offset at full swing, ±5 mV |
 
 ![OTA layout](doc/gaivo_ota_layout.png)
 
-![Gain in both ranges](doc/gain_tt.png)
+![Gain in both ranges](doc/gain.png)
 
-![Wake-up from power-down](doc/wake_tt.png)
+![Wake-up from power-down](doc/wake.png)
 
-The two plots above are schematic runs of the first build at tt_27C_1v80 (`signoff sim` of ac_hi, ac_lo and wake), drawn by `make plots`, and have not been redrawn for this build. The differential output settles with an offset of about 8 mV because fast-settle samples the input tone at the moment it releases the gates. The offset decays through the pseudo-resistors.
+The plots are drawn by `make plots` from that run (extracted core). The differential output settles with an offset of a few millivolts because fast-settle samples the input tone at the moment it releases the gates. The offset decays through the pseudo-resistors.
+
+`make crossings` ran the short benches once at ten crossing corners (`runs/crossings.txt`, extracted core). Every row held there but start-up, which gives no value at four crossings at 1.62 V and 70 C or with low passives at ss, because the gates store bias lines that have not settled when settle falls (see the design notes). The worst crossings of the edges were 12.16 kHz and 442 Hz, both at ss_70C_1v62.
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-You need the machine's SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Python 3 and the sign-off command `signoff`. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the machine's SKY130 PDK under `$PDK_ROOT`, ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 and the sign-off command `signoff`. Only SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, run the typical corner in both ranges (gain, band edges, noise and power) with
 
@@ -83,12 +95,17 @@ Each target installs the Python packages it uses and builds the sequencer librar
 | `make typ` | ac_hi, ac_lo, noise_hi and power_hi at tt_27C_1v80 |
 | `make wake` | power-down, then enable in the high range, with the sequencer RTL |
 | `make corners` | every testbench at every corner, then the 20-seed CMRR run |
-| `make runs` | records the gain 300 µs after a range change and a wake-up with count 0 to `runs/` |
+| `make runs` | records the gain 300 µs after a range change, a wake-up with count 0, the supply rejection and the distortion to `runs/` |
 | `make layout` | builds the GDS of the drawn blocks from their Magic scripts in `layout/` |
 | `make extract` | extracts the drawn blocks, then runs ac_hi, noise_hi and wake at typical with the extracted core |
 | `make layout-plots` | redraws the layout plots in `doc/` from the GDS |
 | `make crossings` | runs the short benches at ten crossing corners and writes `runs/crossings.txt` |
-| `make plots` | redraws the plots in `doc/` from typical runs |
+| `make model` | runs the model bench at typical and prints the model's and the transistors' wake-up times |
+| `make records` | records the model's frequency response in both ranges and its wake-up against count 0 to 15 to `runs/` |
+| `make seq` | the sequencer's self-checking bench around the model and its Icarus reset test |
+| `make flow` | runs the sequencer through the stock OpenROAD flow on sky130hd and times it at the slow and fast Liberty corners |
+| `make plots` | redraws the datasheet plots in `doc/` from the whole sign-off run |
+| `make datasheet` | the plots, and the datasheet's table of characteristics from the whole sign-off run |
 | `make signoff` | the whole `signoff run signoff/gaivo.toml` |
 
 ## Pins
@@ -106,15 +123,59 @@ Each target installs the Python packages it uses and builds the sequencer librar
 
 `gaivo_top` also brings out the loop break pairs (otap and otan against outp and outn, vcmt against vcmc, vrepf against vrep). An instance ties each pair to one net. The sequencer (`rtl/gaivo_seq.sv`, wrapped for d_cosim in `rtl/gaivo_seq.spice`) sits beside `gaivo_top` and runs on its rail vddl.
 
+## Sequencer timing
+
+The sequencer counts rising edges of `clk` after `ready` rises. Its reset release takes two edges, so the first step is decoded on the third edge. A step lasts one clock cycle in the high range and 16 in the low range. `settle` stays high for `count` steps, and `boost` falls two steps before it, or together with it when `count` is 0 or 1. In the table, edge 1 is the first rising edge after the event, and S is 1 in the high range and 16 in the low range.
+
+| event | settle | boost |
+|---|---|---|
+| `ready` rises | falls on edge 3 + S·count | falls on edge 3 + S·(count − 2), or with settle when count < 2 |
+| `range` changes | rises on edge 3, falls on edge 4 + S·count | rises on edge 3, falls on edge 4 + S·(count − 2), or with settle when count < 2 |
+| `ready` falls | rises at once, without a clock edge | rises at once, without a clock edge |
+
+With `count` = 6, `boost` falls on edge 7 and `settle` on edge 9 in the high range, and on edges 67 and 99 in the low range. When `ready` returns, the sequence starts again from step 0. `make seq` checks every row of this table around the real-number model (`model/seq_bench.sv`), and runs the Icarus reset test (`model/seq_reset.sv`).
+
+## Model
+
+The real-number model `model/gaivo_model.sv` covers gain, both upper edges and wake-up, and runs the sequencer RTL unchanged with `ready` on its reset. It integrates the charge balance at the virtual ground and at the output of one half-circuit in 50 ns steps. Its parameters are inputs, given to the runner `model/gaivo_model_tb.sv` as a file of name and value pairs.
+
+The bench `model` derives the parameters at each corner from short block runs of the netlists that the sign-off simulates, runs the model in Icarus Verilog, and runs the transistor wake-up with the sequencer RTL beside it. Both wake-up times come from one measure. The differential output is projected on the 5 kHz tone over one-period windows started every 5 µs from enable, only windows that start at or after the fall of settle are judged, and the wake-up time is the start of the first window from which every window holds the amplitude within 5 % and the common mode within 10 mV of final.
+
+| parameter | block run |
+|---|---|
+| cs, cf, cg | capacitor network and OTA gate capacitance, from .ac of the block fixtures |
+| cl_hi, cl_lo | output load in each range, ADC load included |
+| gm_hi, gm_lo, go_hi, go_lo | OTA with its bias and CMFB, loop open, in each range |
+| r_pseudo | lower band edge of the closed loop, gmin included |
+| vcm, vcm_pd | output common mode running and in power-down |
+| t_ready_hi, t_ready_lo | enable to `ready` from power-down, each range |
+| tau_bias, tau_cm | recovery of the core current and of the output common mode after enable |
+
+## Sequencer flow
+
+`make flow` runs the sequencer RTL through the stock OpenROAD-flow-scripts flow for sky130hd (`flow/config.mk`, constraints in `flow/gaivo_seq.sdc`) and writes everything under `build/flow`. The clock is 100 kHz, every other port is given 2 µs outside the block, and a 5 % early and late derate applies. The flow repairs timing at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners together. OpenSTA then times the routed block once for each corner alone, and `flow/flow_report.py` prints the figures. The fast Liberty corner is at 1.95 V, the nearest that the PDK has to 1.98 V. Both corners use the flow's own extraction at nominal RC.
+
+| figure | value |
+|---|---|
+| detailed routing violations | 0 |
+| worst setup slack, slow and fast | 7996.54 ns, 7998.79 ns |
+| worst hold slack, slow and fast | 0.632 ns, 0.159 ns |
+| standard cells, without fill and tap | 93 cells, 1048.5 µm² |
+| die | 60 µm × 60 µm |
+
+The flow's GDS is not checked for DRC or LVS, and the front end does not use it.
+
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block, and the top level |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `model/` | the real-number model, its runner, the sequencer bench and the reset test |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
 | `benches/` | ngspice testbenches, their post scripts and `measure.py` |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `tests/` | tests of the measurements and the sequencer, their cases and the planted faults |
 | `layout/` | one Magic script for each drawn block |
 | `runs/` | recorded runs outside the sign-off |
-| `doc/` | the design review and the design notes |
+| `doc/` | the datasheet, the design review and the design notes, and the scripts that draw their plots and table |
