@@ -15,7 +15,7 @@ Power-down current              en low, ff_70C_1v98 only                        
 Wake-up time                    count 6, high range, 5 kHz tone                 200     200     200     µs     extracted core, sequencer RTL
 Start-up time                   supply ramp from 0 V, count 6, high range       107.5   117.5   117.55  µs     extracted core, sequencer RTL
 Gain after wake-up              1 kHz, high range                               25.908  25.916  25.916  dB     extracted core, sequencer RTL
-Gain after wake-up              100 Hz, low range                               25.771  25.788  25.818  dB     extracted core, sequencer RTL
+Gain after wake-up              100 Hz, low range                               25.773  25.789  25.821  dB     extracted core, sequencer RTL
 Gain with 50 Hz common mode     100 mV peak, high range                         25.899  25.911  25.912  dB     extracted core
 Gain with 50 Hz common mode     100 mV peak, low range                          25.793  25.808  25.859  dB     extracted core
 Phase margin, signal loop       high range                                      90.347  90.415  90.505  °      extracted core

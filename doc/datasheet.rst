@@ -114,7 +114,7 @@ count 6, settle falls 103 to 113 µs after ``en`` in the high range over the thr
 corners, and 1213 µs (ss) to 1263 µs (tt) after it in the low range. The sequencer then
 holds fast-settle for ``count`` steps, which shorts each pseudo-resistor so that
 the gates reach their bias at once. ``boost`` runs the bias lines at 16 times
-their current until two steps before the release.
+their current until four steps before the release.
 
 .. image:: wake.png
 
@@ -140,10 +140,11 @@ is valid in the new band.
 =================== ========================== ====================================
 Event               settle                     boost
 =================== ========================== ====================================
-``ready`` rises     falls on edge 3 + S·count  falls on edge 3 + S·(count − 2), or
-                                               with settle when count < 2
+``ready`` rises     falls on edge 3 + S·count  falls on edge 3 + S·(count − 4), or
+                                               on edge 3 when count < 4
 ``range`` changes   rises on edge 3, falls on  rises on edge 3, falls on edge
-                    edge 4 + S·count           4 + S·(count − 2), or with settle
+                    edge 4 + S·count           4 + S·(count − 4), or on edge 4
+                                               when count < 4
 ``ready`` falls     rises at once              rises at once
 =================== ========================== ====================================
 

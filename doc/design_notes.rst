@@ -282,11 +282,16 @@ from final when settle falls 20 µs after boost, because the gates load the
 lines while settle is high and the generators have dropped back to their
 normal current. Each line reaches its final level within about 30 µs once the
 gates are released, but the gates keep what they stored. The same start-up
-bench fails in this way at four of the ten crossings, and the low-range case
-above is probably the same mechanism. In the 20 µs gap vb3 moved by only
-0.3 mV, so a longer gap would have to last hundreds of microseconds. A line
-that settles at its boosted speed while the gates are still held is the fix to
-try, and it changes the bias architecture. It is not built.
+bench failed in this way at four of the ten crossings. The replica loop with
+the gates on its line has a unity-gain frequency of only 3.7 to 4.6 kHz
+(loop_settle_hi), so its time constant is about 40 µs against the 20 µs gap.
+boost now falls four steps ahead of settle (on the first step when count is
+below 4), and the start-up bench holds at those four crossings (117.5 µs).
+
+The low-range case above is not mended by the longer lead. At ff_70C_1v98 the
+supply current already reads 252 nA while settle is still high, 640 µs after
+boost fell, so vb4 sits low as long as the gates are tied to it, and the gates
+keep that level after the release. What loads the line there was not found.
 
 Model common mode in power-down
 -------------------------------

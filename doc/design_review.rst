@@ -32,7 +32,8 @@ First review
      - high
      - While boost is high the vb3 buffer's tail and the whole vb4 generator run
        at 16 times their current and width. vb2 comes from a diode that
-       recovers by itself. boost falls two cycles before settle.
+       recovers by itself. boost falls two cycles before settle (four steps
+       since the crossing run, see the design notes).
      - wake and startup at every corner: 200 us and 137.5 us worst. Passes.
        The gain 300 us after a range change is recorded in runs/range_change.txt
        (25.92 dB at tt).

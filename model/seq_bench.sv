@@ -90,7 +90,7 @@ module seq_bench;
 
     // Edge on which boost falls, counted from the first active edge
     function automatic int boost_offset(input logic in_range, input int n);
-        return n < 2 ? steps(in_range, n) : steps(in_range, n - 2);
+        return n < 4 ? 0 : steps(in_range, n - 4);
     endfunction
 
     // Check settle and boost cycle by cycle

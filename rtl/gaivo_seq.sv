@@ -45,12 +45,15 @@ module gaivo_seq (
     // Decode step and drop conditions
     // count is a static strap and is read without a synchroniser. settle_due
     // uses >= so that a count lowered during a sequence ends it at once
-    // instead of running on until step wraps.
+    // instead of running on until step wraps. boost falls four steps ahead
+    // of settle, because the bias lines need that long at their normal current
+    // to settle under the gates' load, and at the first step when count is
+    // shorter than that.
     always_comb begin
         restart    = tracking && (range_sync != range_last);
         step_end   = range_sync || (prescale == 4'd15);
         settle_due = (step >= count);
-        boost_due  = settle_due || ({1'b0, step} + 5'd2 == {1'b0, count});
+        boost_due  = settle_due || ({1'b0, step} + 5'd4 >= {1'b0, count});
     end
 
     // Count steps and drop settle and boost

@@ -66,8 +66,8 @@ def test_bench_passes_on_the_rtl(tmp_path):
 @pytest.mark.parametrize("old, new, signal", [
     # settle one step late
     ("settle_due = (step >= count);", "settle_due = (step > count);", "settle"),
-    # boost three steps ahead of settle instead of two
-    ("5'd2 == {1'b0, count}", "5'd3 == {1'b0, count}", "boost"),
+    # boost three steps ahead of settle instead of four
+    ("5'd4 >= {1'b0, count}", "5'd3 >= {1'b0, count}", "boost"),
     # low-range step one cycle short
     ("prescale == 4'd15", "prescale == 4'd14", "settle"),
     # reset release after one edge instead of two

@@ -133,7 +133,7 @@ def test_reset_at_start(edges):
 def test_count_6_high_range(edges):
     # ready at 20 us, release seen on the edge at 45 us, six steps of one cycle
     check(edges, "settle_fall_1", 105.0)
-    check(edges, "boost_fall_1", 85.0)
+    check(edges, "boost_fall_1", 65.0)
     cycles = (edges["settle_fall_1"] - 20.0) / CYCLE_US
     print(f"settle falls {cycles:.2f} cycles after ready")
     assert 8.0 < cycles < 9.0
@@ -152,9 +152,9 @@ def test_count_0(edges):
 
 
 def test_count_1(edges):
-    # boost falls with settle because the count is shorter than two
+    # boost falls on the first step because the count is shorter than four
     check(edges, "settle_fall_3", 315.0)
-    check(edges, "boost_fall_3", 315.0)
+    check(edges, "boost_fall_3", 305.0)
 
 
 def test_range_change_restarts(edges):
@@ -170,12 +170,12 @@ def test_range_change_restarts(edges):
 def test_low_range_step_is_16_cycles(edges):
     # count 1 after the restart at 375 us: one cycle to start, then one step
     check(edges, "settle_fall_4", 545.0)
-    check(edges, "boost_fall_4", 545.0)
+    check(edges, "boost_fall_4", 385.0)
     step = (edges["settle_fall_4"] - edges["settle_rise_4"]) / CYCLE_US - 1
     print(f"one low-range step lasts {step:.2f} cycles")
     assert abs(step - 16) < 0.1
 
-    # count 2 from ready at 630 us: boost leads settle by two steps
+    # count 2 from ready at 630 us: boost falls on the first step, two ahead
     check(edges, "boost_fall_5", 655.0)
     check(edges, "settle_fall_5", 975.0)
     lead = (edges["settle_fall_5"] - edges["boost_fall_5"]) / CYCLE_US

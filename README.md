@@ -30,9 +30,9 @@ The figures below come from one whole `signoff run signoff/gaivo.toml --release`
 | wake-up, high range | ≤ 300 µs | 200 µs (settle falls at 112.5 µs) | every corner | extracted core, RTL sequencer |
 | wake-up with a 100 mV common-mode step | ≤ 300 µs | 200 µs | every corner | extracted core, RTL sequencer |
 | power-down current | ≤ 20 nA at ff, 70 C | 1.13 nA | ff_70C_1v98 | extracted core |
-| gain after wake-up, whole circuit | 25 to 27 dB | 25.91 dB | ff_70C_1v98 | extracted core, RTL sequencer |
-| gain at the common-mode peak after a release at its trough | 25 to 27 dB | 25.79 dB | ss_0C_1v62 | extracted core, RTL sequencer |
-| gain at the common-mode trough after a release at its peak | 25 to 27 dB | 25.50 dB | ff_70C_1v98 | extracted core, RTL sequencer |
+| gain after wake-up, whole circuit | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain at the common-mode peak after a release at its trough | 25 to 27 dB | 25.78 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain at the common-mode trough after a release at its peak | 25 to 27 dB | 25.58 dB | ff_70C_1v98 | extracted core, RTL sequencer |
 | phase margin, signal loop | ≥ 60° | 89.8° | ff_70C_1v98, low range | extracted core |
 | phase margin, common-mode loop | ≥ 45° | 57.6° | ff_70C_1v98, high range | extracted core |
 | phase margin, replica loop, settled and during fast-settle | ≥ 45° | 79.3° | ff_70C_1v98, high range | extracted core |
@@ -46,10 +46,10 @@ The figures below come from one whole `signoff run signoff/gaivo.toml --release`
 | model upper edge, high range | 10 to 20 kHz | 13.82 kHz | ss_0C_1v62 | model |
 | model upper edge, low range | 350 to 750 Hz | 507 Hz | ss_0C_1v62 | model |
 | model wake-up | ≤ 300 µs | 115 µs | tt_27C_1v80, ff_70C_1v98 | model |
-| sequencer bench | 0 failures | 0 of 3181 checks | no analog corner | RTL around the model |
+| sequencer bench | 0 failures | 0 of 3182 checks | no analog corner | RTL around the model |
 | sequencer reset test | 0 unknown outputs | 0 of 55260 samples | no analog corner | RTL, Icarus |
 | sequencer flow, routing violations | 0 | 0 | | routed sequencer |
-| sequencer flow, setup and hold slack, 5 % derate | ≥ 0 ns | hold 0.159 ns (fast), setup 7996.5 ns (slow) | ss_100C_1v60, ff_n40C_1v95 Liberty | routed sequencer |
+| sequencer flow, setup and hold slack, 5 % derate | ≥ 0 ns | hold 0.161 ns (fast), setup 7996.6 ns (slow) | ss_100C_1v60, ff_n40C_1v95 Liberty | routed sequencer |
 
 The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ota.toml`, `gaivo_bias.toml`, `gaivo_cmfb.toml`), each with one row on the block alone.
 
@@ -67,7 +67,7 @@ The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ot
 
 The plots are drawn by `make plots` from that run (extracted core). The differential output settles with an offset of a few millivolts because fast-settle samples the input tone at the moment it releases the gates. The offset decays through the pseudo-resistors.
 
-`make crossings` ran the short benches once at ten crossing corners (`runs/crossings.txt`, extracted core). Every row held there but start-up, which gives no value at four crossings at 1.62 V and 70 C or with low passives at ss, because the gates store bias lines that have not settled when settle falls (see the design notes). The worst crossings of the edges were 12.16 kHz and 442 Hz, both at ss_70C_1v62.
+`make crossings` ran the short benches once at ten crossing corners (`runs/crossings.txt`, extracted core). Every row held at every crossing. The nominal edges ranged from 12.16 to 16.21 kHz and from 442 to 633 Hz, so each keeps at least 10 % from its limits, and the 20-seed rows that signoff runs beside them stayed within 10.75 to 18.09 kHz and 399 to 721 Hz. The NEF, a stretch row stated at tt, reads up to 2.66 at ff_0C_1v98.
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -125,15 +125,15 @@ Each target installs the Python packages it uses and builds the sequencer librar
 
 ## Sequencer timing
 
-The sequencer counts rising edges of `clk` after `ready` rises. Its reset release takes two edges, so the first step is decoded on the third edge. A step lasts one clock cycle in the high range and 16 in the low range. `settle` stays high for `count` steps, and `boost` falls two steps before it, or together with it when `count` is 0 or 1. In the table, edge 1 is the first rising edge after the event, and S is 1 in the high range and 16 in the low range.
+The sequencer counts rising edges of `clk` after `ready` rises. Its reset release takes two edges, so the first step is decoded on the third edge. A step lasts one clock cycle in the high range and 16 in the low range. `settle` stays high for `count` steps, and `boost` falls four steps before it, or on the first step when `count` is below 4 (with `settle` when `count` is 0). In the table, edge 1 is the first rising edge after the event, and S is 1 in the high range and 16 in the low range.
 
 | event | settle | boost |
 |---|---|---|
-| `ready` rises | falls on edge 3 + S·count | falls on edge 3 + S·(count − 2), or with settle when count < 2 |
-| `range` changes | rises on edge 3, falls on edge 4 + S·count | rises on edge 3, falls on edge 4 + S·(count − 2), or with settle when count < 2 |
+| `ready` rises | falls on edge 3 + S·count | falls on edge 3 + S·(count − 4), or on edge 3 when count < 4 |
+| `range` changes | rises on edge 3, falls on edge 4 + S·count | rises on edge 3, falls on edge 4 + S·(count − 4), or on edge 4 when count < 4 |
 | `ready` falls | rises at once, without a clock edge | rises at once, without a clock edge |
 
-With `count` = 6, `boost` falls on edge 7 and `settle` on edge 9 in the high range, and on edges 67 and 99 in the low range. When `ready` returns, the sequence starts again from step 0. `make seq` checks every row of this table around the real-number model (`model/seq_bench.sv`), and runs the Icarus reset test (`model/seq_reset.sv`).
+With `count` = 6, `boost` falls on edge 5 and `settle` on edge 9 in the high range, and on edges 35 and 99 in the low range. The four-step lead lets the bias lines settle at their normal current under the gates' load before the gates are released. When `ready` returns, the sequence starts again from step 0. `make seq` checks every row of this table around the real-number model (`model/seq_bench.sv`), and runs the Icarus reset test (`model/seq_reset.sv`).
 
 ## Model
 
@@ -158,12 +158,12 @@ The bench `model` derives the parameters at each corner from short block runs of
 | figure | value |
 |---|---|
 | detailed routing violations | 0 |
-| worst setup slack, slow and fast | 7996.54 ns, 7998.79 ns |
-| worst hold slack, slow and fast | 0.632 ns, 0.159 ns |
-| standard cells, without fill and tap | 93 cells, 1048.5 µm² |
+| worst setup slack, slow and fast | 7996.55 ns, 7998.80 ns |
+| worst hold slack, slow and fast | 0.630 ns, 0.161 ns |
+| standard cells, without fill and tap | 86 cells, 988.4 µm² |
 | die | 60 µm × 60 µm |
 
-The flow's GDS is not checked for DRC or LVS, and the front end does not use it.
+The figures are those of the flow bench in the whole run above. The flow's GDS is not checked for DRC or LVS, and the front end does not use it.
 
 ## Layout of the repository
 
