@@ -288,10 +288,16 @@ the gates on its line has a unity-gain frequency of only 3.7 to 4.6 kHz
 boost now falls four steps ahead of settle (on the first step when count is
 below 4), and the start-up bench holds at those four crossings (117.5 µs).
 
-The low-range case above is not mended by the longer lead. At ff_70C_1v98 the
-supply current already reads 252 nA while settle is still high, 640 µs after
-boost fell, so vb4 sits low as long as the gates are tied to it, and the gates
-keep that level after the release. What loads the line there was not found.
+The low-range case above is not mended by the longer lead. A probe of
+startup_lo at ff_70C_1v98 shows why. While boost is high, vb4 sits at 1.466 V
+against 1.713 V at the normal current. The fifteen boost copies on parallel
+sinks probably do not hold the density of the normal generator (four series
+sinks behind two long series devices) at a sixteenth of the current, which was
+not checked further. When boost
+falls, the line and the four gates on it slew back at about 0.4 nA, reach
+only 1.690 V by the release 640 µs later, and g4 keeps that level. The fix is a
+boosted vb4 that matches the normal one in the low range too. It changes the
+drawn bias and is not built.
 
 Model common mode in power-down
 -------------------------------
