@@ -15,34 +15,15 @@ TRACE_COLUMNS = ["time_s", "vin", "voutp", "voutn", "settle", "ready", "boost"]
 
 def read_trace(path):
     """Read a model trace; return a dict of arrays keyed by the header names."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    header = lines[0].split()
+    time, columns = measure.read_table(path, TRACE_COLUMNS[1:])
+    header = measure.table_names(path)
     if header != TRACE_COLUMNS:
         raise MeasureError(f"{path}: header is '{' '.join(header)[:80]}', expected '{' '.join(TRACE_COLUMNS)}'")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, the header {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}: line {number} is not numeric: {line.strip()[:60]}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}: line {number} holds nan or inf")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data rows, need at least 2")
-    table = np.array(rows)
-    if np.any(np.diff(table[:, 0]) <= 0):
+    if time.size < 2:
+        raise MeasureError(f"{path}: {time.size} data rows, need at least 2")
+    if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path}: time is not strictly increasing")
-    return {name: table[:, index] for index, name in enumerate(header)}
+    return dict(zip(TRACE_COLUMNS, [time] + columns))
 
 
 def _projection(time, signal, frequency, start, points):
@@ -145,21 +126,8 @@ def wake_projection_us(time, outp, outn, enable_time, release_time, frequency, c
 
 def release_time(time, settle, enable_time, level):
     """Return the time in s of the last fall of settle through level after the enable time."""
-    time = measure._scale(time, "release time")
-    settle = measure._signal(settle, "release settle")
-    measure._same_length(time, settle, "release settle")
     enable_time = measure._number(enable_time, "release enable time")
-    level = measure._number(level, "release level", positive=True)
-    if not time[0] <= enable_time < time[-1]:
-        raise MeasureError(f"release: enable time {enable_time:g} s is not inside the record")
-    if settle[-1] >= level:
-        raise MeasureError(f"release: settle is still above {level:g} at the end of the record")
-    falls = np.nonzero((settle[:-1] >= level) & (settle[1:] < level) & (time[1:] > enable_time))[0]
-    if falls.size == 0:
-        raise MeasureError(f"release: settle never falls through {level:g} after the enable time")
-    index = falls[-1]
-    fraction = (settle[index] - level) / (settle[index] - settle[index + 1])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
+    return enable_time + 1e-6 * measure.release_time_us(time, settle, enable_time, level)
 
 
 def first_rise(time, signal, after, level):
