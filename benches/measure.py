@@ -610,3 +610,9 @@ def worst_against_limits(values, minimum=None, maximum=None):
     if maximum is not None:
         margins = np.minimum(margins, _number(maximum, "worst maximum") - values)
     return int(np.argmin(margins))
+
+
+def largest_magnitude(values):
+    """Return the index of the value of largest magnitude, either sign."""
+    values = _signal(values, "largest values")
+    return int(np.argmax(np.abs(values)))

@@ -9,3 +9,6 @@ Xsettled vdd_settled 0 inp_settled inn_settled outp_settled outn_settled ibias_s
 Xload_settled outp_settled outn_settled bench_load
 ven_settled en_settled 0 {vdd}
 vsettle_settled settle_settled 0 0
+* the sequencer's output cells on the settled copy's vddl, settle and boost
+* low, so that its supply current holds their leakage as the running circuit's does
+Xseq_out_settled vddl_settled 0 0 0 settle_cells_settled boost_cells_settled gaivo_seq_out

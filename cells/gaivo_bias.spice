@@ -182,7 +182,13 @@ XMx4b14 n4b vb4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1
 XM4cb14 d4b d4b n4b n4b sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMx4b15 n4b vb4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM4cb15 d4b d4b n4b n4b sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* A transmission gate joins the boosted diode to vb4, because vb4 runs from
+* 0.79 V (ss, 0 C, high range) to 1.71 V (ff, 70 C, low range). The nfet alone
+* dropped 0.25 V at the top of that span, the pfet alone (its body on vdd) turned
+* off at the bottom and let the line fall to 0.11 V.
 XMs4d d4b boost_i vb4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5 um long, as the other boost pfets, to keep its off leakage small
+XMs4dp d4b boost_b vb4 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMs4b1 sink4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs4b2 sink4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs4b3 sink4 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -263,17 +263,26 @@ Low-range start-up at ff and 70 C
 ---------------------------------
 
 startup_lo judges the mid node, the output common mode and the supply current
-against a DC solution of a settled copy. At ff_70C_1v98 the supply current was
-still 252 nA, against 210 nA at DC, 4 ms after the ramp, so the bench gives no
-value there. The bias lines of both copies agree to 0.1 mV at that time. The
-difference is on g4, which sits 41 mV below vb4 in the running copy. After the
-release the pseudo-resistor of each gate carries a few tens of pA while its mid
-node finds its level, and at ff and 70 C that moves the 2.1 pF gate by tens of
-millivolts before the 1 s time constant of the pseudo-resistor brings it back.
-The top node follows g4, and in the low range the extra 42 nA is 20 % of the
-supply current (3 % in the high range, inside the start-up row). The gain is not
-affected. The row stays in signoff/pending with this analysis and no second
-attempt.
+against a DC solution of a settled copy of the front end. At ff_70C_1v98 the
+supply current stayed at 252 nA, against 210 nA at DC, to the end of the 4 ms
+record, so the bench gave no value there.
+
+The first analysis of this was wrong. It blamed the levels stored on the
+gates: the extracted run showed g4 41 mV below vb4, and a probe showed vb4 at
+1.466 V while boost was high against 1.713 V at the normal current. The second
+finding is a real fault (next section), but it is not what held this row. A
+probe that saved every device current (ngspice's savecurrents option) at the
+end of the record and compared it with the settled copy's DC solution found
+the bias lines within 2 µV and the core's gates within 1.7 mV of DC, and 42 nA
+through the vddl header that the settled copy did not carry. The sequencer's
+output cells (two minimum-length inverters per line) leak 21 nA per line
+through the off pfet at ff and 70 C, and the settled copy had no sequencer on
+its vddl. The cells are now a subcircuit of their own (gaivo_seq_out), and the
+settled copy carries them with settle and boost low. startup_lo then reads
+4.97 µs after the release at ff_70C_1v98 (signoff sim on the schematic), with
+the old vb4 switch and with the new one alike. In the high range the same
+42 nA is about 3 % of the supply current and stayed inside the start-up row's
+5 %, so that row's margin at ff was smaller than it read.
 
 The crossing run shows what stores the wrong level. At ss_70C_1v62_rc_low the
 start-up bench reads the mid node 11 mV below its DC value at the end of the
@@ -288,16 +297,30 @@ the gates on its line has a unity-gain frequency of only 3.7 to 4.6 kHz
 boost now falls four steps ahead of settle (on the first step when count is
 below 4), and the start-up bench holds at those four crossings (117.5 µs).
 
-The low-range case above is not mended by the longer lead. A probe of
-startup_lo at ff_70C_1v98 shows why. While boost is high, vb4 sits at 1.466 V
-against 1.713 V at the normal current. The fifteen boost copies on parallel
-sinks probably do not hold the density of the normal generator (four series
-sinks behind two long series devices) at a sixteenth of the current, which was
-not checked further. When boost
-falls, the line and the four gates on it slew back at about 0.4 nA, reach
-only 1.690 V by the release 640 µs later, and g4 keeps that level. The fix is a
-boosted vb4 that matches the normal one in the low range too. It changes the
-drawn bias and is not built.
+Boosted vb4 switch
+------------------
+
+While boost is high, fifteen boosted copies of the vb4 generator join the line
+through a switch between their diode and vb4. That switch was an nfet (4 by
+0.15 µm) with its gate at vdd, so its Vgs was only vdd - vb4, about 0.5 V at the
+top of vb4's span, and it needed about a quarter of a volt across it to pass the
+boosted current: vb4 sat at 1.466 V against 1.713 V at the normal current
+(ff_70C_1v98, low range; 102 mV low at ff in the high range). After each
+wake-up the normal generator had to pull the line and the gates on it back
+from there.
+
+The first fix, a pfet (2 by 0.5 µm, gate on boost_b) in place of the nfet, was
+right at the top of the span and wrong at the bottom: at ss_0C_1v62 in the high
+range vb4 is 0.79 V, and the pfet, its source on the boosted diode's drain
+just above vb4 and its body on vdd, barely conducts there. The line fell to 0.11 V while boost was
+high, the gates stored 0.64 V against 0.79 V at the release, and cm_wake_peak
+read 24.61 dB at ss (whole run on the extracted core; 25.69 dB with the nfet).
+The switch is now a transmission gate, the nfet as before and the pfet beside
+it. With boost high, vb2, vb3 and vb4 are within 18 mV of their normal levels
+in both ranges at the three corners (bias_boost: 15.1, 13.7 and 17.9 mV worst
+at ff, tt and ss, extracted bias, signoff run of gaivo_bias). An own row of
+gaivo_bias, boost_line_error, holds them within 20 mV. No row looked at the
+lines while boost is high before.
 
 Model common mode in power-down
 -------------------------------

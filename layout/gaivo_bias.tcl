@@ -413,6 +413,7 @@ foreach {name drain source gate} {
 lappend row_logic_p [fet XIstart $pfet $pullup_w 8 {npull vdd} vss]
 lappend row_logic_p [fet XMvs1 $pfet $switch_w $switch_l {vtop vdd} en_b]
 lappend row_logic_p [fet XMsw3b $pfet $switch_w $switch_l {d3b vb3} boost_b]
+lappend row_logic_p [fet XMs4dp $pfet $switch_w $switch_l {d4b vb4} boost_b]
 
 # Small wells: M4 copy, M4 follower and M6 copy, boosted M4 copies
 set row_copies_n4 [list [fet XM4c $pfet_lvt $m4_copy_w $m4_copy_l {vb4 n4} vb4]]

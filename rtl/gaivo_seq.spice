@@ -20,6 +20,14 @@ aout [dsettle dboost] [settle_a boost_a] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=50n t_fall=50n
 
 * output cells on vddl
+xout vddl vss settle_a boost_a settle boost gaivo_seq_out
+
+.ends gaivo_seq_io
+
+* Output cells of the sequencer, two inverters per line on vddl. A subcircuit
+* of its own, so that a settled copy of the front end carries the same cells
+* and their leakage (about 42 nA at ff, 70 C) in its supply current.
+.subckt gaivo_seq_out vddl vss settle_a boost_a settle boost
 xsn1 settle_b settle_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp1 settle_b settle_a vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsn2 settle settle_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,5 +36,4 @@ xbn1 boost_b boost_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xbp1 boost_b boost_a vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbn2 boost boost_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbp2 boost boost_b vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-.ends gaivo_seq_io
+.ends gaivo_seq_out

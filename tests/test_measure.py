@@ -860,3 +860,93 @@ def test_post_startup_release_fails(tmp_path, damage):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "post_startup:" in result.stderr
+
+
+# largest magnitude
+
+@pytest.mark.parametrize("values, expected", [
+    ([3.0, -7.0, 5.0], 1),
+    ([-7.0, 3.0, 5.0], 0),
+    ([5.0, 3.0, -7.0], 2),
+    ([2.0, -2.5], 1),
+    ([-2.5, 2.0], 0),
+    ([2.5, -2.0], 0),
+    ([-2.0, 2.5], 1),
+])
+def test_largest_magnitude(values, expected):
+    assert measure.largest_magnitude(values) == expected
+
+
+def test_largest_magnitude_garbled():
+    with pytest.raises(MeasureError, match="non-empty"):
+        measure.largest_magnitude([])
+    with pytest.raises(MeasureError, match="largest values: holds nan"):
+        measure.largest_magnitude([1.0, float("nan")])
+    with pytest.raises(MeasureError, match="largest values: not numeric"):
+        measure.largest_magnitude(["x", 1.0])
+
+
+# bias line post script
+
+LINE_LEVELS = {"v(vline2)": 0.54, "v(vb3)": 1.22, "v(vb4)": 1.10}
+
+
+def write_lines_run(folder, steps, columns=None):
+    """Each line at its level, plus a step (V) while boost is high in a range."""
+    time = jittered_time(8e-3, 2e-6, seed=21)
+    names = list(LINE_LEVELS)
+    table = [time]
+    for name in names:
+        line = np.full_like(time, LINE_LEVELS[name])
+        for band, (start, stop) in {"lo": (10e-6, 1e-3), "hi": (4.01e-3, 5e-3)}.items():
+            line = np.where((time > start) & (time < stop), line + steps.get((name, band), 0.0), line)
+        table.append(line)
+    header = " ".join(columns or ["time"] + names)
+    rows = [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(table)]
+    (folder / "lines.txt").write_text("\n".join([header] + rows) + "\n")
+
+
+def run_post_lines(folder):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post_lines.py"), str(folder)],
+                            capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    print(f"post_lines: exit {result.returncode}, {result.stdout.strip()!r} {result.stderr.strip()!r}")
+    return result
+
+
+@pytest.mark.parametrize("steps, worst", [
+    ({("v(vb4)", "hi"): 15e-3, ("v(vline2)", "lo"): -10e-3}, 15.0),
+    ({("v(vb4)", "hi"): 10e-3, ("v(vline2)", "lo"): -15e-3}, 15.0),
+    ({("v(vb3)", "lo"): 6e-3, ("v(vb4)", "lo"): -3e-3}, 6.0),
+])
+def test_post_lines_known_steps(tmp_path, steps, worst):
+    write_lines_run(tmp_path, steps)
+    result = run_post_lines(tmp_path)
+    assert result.returncode == 0
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["line_error_mv"] == pytest.approx(worst, abs=1e-3)
+    short = {"v(vline2)": "vb2", "v(vb3)": "vb3", "v(vb4)": "vb4"}
+    for (name, band), step in steps.items():
+        assert figures[f"{short[name]}_error_{band}_mv"] == pytest.approx(step * 1e3, abs=1e-3)
+    assert len(figures) == 7
+
+
+@pytest.mark.parametrize("damage", ["no_file", "garbled", "no_vb4", "short"])
+def test_post_lines_fails_without_figures(tmp_path, damage):
+    if damage == "no_vb4":
+        write_lines_run(tmp_path, {}, columns=["time", "v(vline2)", "v(vb3)", "v(vbc6)"])
+    else:
+        write_lines_run(tmp_path, {})
+    path = tmp_path / "lines.txt"
+    if damage == "no_file":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[900] = lines[900].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "short":
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:2000]) + "\n")
+    result = run_post_lines(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "post_lines:" in result.stderr
