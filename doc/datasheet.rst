@@ -84,9 +84,9 @@ They gate nothing.
 ================================= ================================= ============
 Parameter                         Conditions                        Value
 ================================= ================================= ============
-PSRR to the differential output   1 kHz, high range, three corners  87.4 to 91.9 dB
-PSRR to the differential output   1 kHz, low range, three corners   76.8 to 80.5 dB
-PSRR to the differential output   1 kHz, 20 seeds at tt, high/low   40.9 / 40.5 dB worst
+PSRR to the differential output   1 kHz, high range, three corners  87.6 to 91.9 dB
+PSRR to the differential output   1 kHz, low range, three corners   76.7 to 80.5 dB
+PSRR to the differential output   1 kHz, 20 seeds at tt, high/low   41.3 / 40.9 dB worst
 Supply to output common mode      1 kHz, high range, tt             0.45 V/V
 Harmonic distortion, 2nd to 5th   5 mVpp, 100 Hz, low range         0.0013 to 0.013 %
 ================================= ================================= ============
@@ -111,7 +111,7 @@ front end draws about 1 nA. After ``en`` rises the reference starts the bias,
 and ``ready`` rises once the replica's mid node is inside its window (about
 25 µs after ``en`` in the high range and 270 µs in the low range at tt). With
 count 6, settle falls 103 to 113 µs after ``en`` in the high range over the three
-corners, and 1213 µs (ss) to 1263 µs (tt) after it in the low range. The sequencer then
+corners, and 1213 µs (ss) to 1303 µs (ff) after it in the low range. The sequencer then
 holds fast-settle for ``count`` steps, which shorts each pseudo-resistor so that
 the gates reach their bias at once. ``boost`` runs the bias lines at 16 times
 their current until four steps before the release.
@@ -161,7 +161,7 @@ on the schematic.
 Block        Size                             Area
 ============ ================================ ====================
 gaivo_ota    56.2 µm × 92.0 µm                5168 µm²
-gaivo_bias   144.8 µm × 203.5 µm              29471 µm²
+gaivo_bias   146.9 µm × 203.5 µm              29886 µm²
 gaivo_cmfb   35.7 µm × 22.2 µm                792 µm²
 ============ ================================ ====================
 

@@ -331,3 +331,15 @@ rate with the bias. At count 0 it then woke 25 µs later than the transistors
 (1.60 V at tt, 0.22 V at ss and 1.98 V at ff). The model now takes that level
 as the parameter vcm_pd from the same start-up run, and the common mode settles
 with tau_cm alone.
+
+Crossing summary of the seed rows
+---------------------------------
+
+The summary at the end of runs/crossings.txt gave the 20-seed edge rows
+(f_upper_hi_seeds, f_upper_lo_seeds) the nominal edge of each crossing, 12.16
+kHz and 442 Hz at worst, while the run lines above it showed the worst seed at
+10.41 kHz and 382 Hz (sample 18 at ss_70C_1v62). runs/crossings.py took the
+figure of every row from the bench's nominal line. It now takes a row with
+samples from the figure that signoff judged, with the sample, and a verdict
+without a figure fails the run (tests/test_crossings.py). The runs themselves
+were not affected; the report was written again by make crossings.

@@ -63,7 +63,7 @@ First review
      - ready rises once the M3 replica current lies between 80 % and 150 % of
        its unit, and the sequencer is reset by ready.
      - startup at every corner (passes) and a wake-up with count 0, recorded in
-       runs/wake_count0.txt (200 us at tt).
+       runs/wake_count0.txt (56.2 us at tt, settle falls 42.5 us after en).
    * - R7
      - The pseudo-resistors collapse at ff and 70 C.
      - high
@@ -76,7 +76,8 @@ First review
      - medium
      - C_hi (6.0 pF) and C_lo (8.4 pF) are set from simulation.
      - ac_hi 13.1 to 13.9 kHz, ac_lo 445 to 527 Hz. Passes at the three
-       corners. The crossings are not run yet (pending).
+       corners. Later, with the extracted core, the ten crossings of
+       runs/crossings.txt gave 12.16 to 16.21 kHz and 442 to 633 Hz. Passes.
    * - R9
      - The flicker share was about half of what the gate area gives.
      - medium
@@ -115,7 +116,9 @@ Second review
      - high
      - In the low range each step of count lasts 16 clock cycles.
      - system_lo, an own row (100 Hz gain after a low-range wake-up): 25.74 dB
-       worst (ff). Passes. A low-range start-up is not built yet (pending).
+       worst (ff). Passes. The low-range start-up was built later as the row
+       startup_lo: 4.97 us after the release at every corner (whole run,
+       extracted core). Passes.
    * - S2
      - A slow supply ramp with en high left the gates at the bias of a lower
        supply.
@@ -143,7 +146,8 @@ Second review
      - high
      - The model row will use one-period windows started every 5 us; the
        measurement is written and tested (wake_time_windows_us).
-     - Not built yet: the model is pending.
+     - model_wake, built later on this measure: 0 % at every corner (115 us
+       in the model and on the transistors at tt, whole run). Passes.
 
 Review of the first build
 -------------------------

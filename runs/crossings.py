@@ -49,6 +49,7 @@ CROSSINGS += [
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
+SAMPLE = re.compile(r" at \S+ (sample \d+)(?:;|$)")
 
 
 class CrossingError(Exception):
@@ -179,7 +180,7 @@ def number(text):
 
 def parse_run(bench, corner_name, returncode, output, expected_rows):
     """Return the figures, the row verdicts and the failures of one signoff sim run."""
-    figures, rows, failures, statements, mismatch = {}, {}, [], [], []
+    figures, rows, judged, failures, statements, mismatch = {}, {}, {}, [], [], []
     prefix = f"{bench} {corner_name}: "
     mismatch_prefix = f"{bench} {corner_name} mismatch: "
     figure_lines = 0
@@ -209,6 +210,14 @@ def parse_run(bench, corner_name, returncode, output, expected_rows):
             rows[name] = (verdict, status, detail)
             if verdict == "failed":
                 failures.append(f"row {name} {status}")
+                continue
+            # the figure that signoff judged, the worst sample for a row with samples
+            value = number(detail.split(" ", 1)[0])
+            if value is None:
+                failures.append(f"row {name}: no judged figure in '{detail[:80]}'")
+                continue
+            sample = SAMPLE.search(detail)
+            judged[name] = (value, sample.group(1) if sample else "")
             continue
         if line.startswith("Not a sign-off."):
             statements.append(line.partition("; runs in ")[0])
@@ -219,7 +228,7 @@ def parse_run(bench, corner_name, returncode, output, expected_rows):
     failures += [f"row {name} has no verdict" for name in expected_rows if name not in rows]
     if returncode != 0 and not failures and not any(verdict == "missed" for verdict, _, _ in rows.values()):
         failures.append(f"signoff sim exited with {returncode} and said why nowhere")
-    return {"figures": figures, "rows": rows, "failures": failures, "statements": statements,
+    return {"figures": figures, "rows": rows, "judged": judged, "failures": failures, "statements": statements,
             "mismatch": mismatch}
 
 
@@ -256,8 +265,8 @@ def run_all(jobs, expected_rows, log):
                 parsed = parse_run(bench, corner_name, returncode, result.stdout + result.stderr,
                                    expected_rows[bench])
             except Exception as error:
-                parsed = {"figures": {}, "rows": {}, "failures": [f"crossings crashed: {error!r}"], "statements": [],
-                          "mismatch": []}
+                parsed = {"figures": {}, "rows": {}, "judged": {}, "failures": [f"crossings crashed: {error!r}"],
+                          "statements": [], "mismatch": []}
 
             with condition:
                 results[job] = dict(parsed, returncode=returncode)
@@ -298,7 +307,12 @@ def summary_lines(data, results):
             result = results[(bench, entry["name"])]
             verdict = result["rows"].get(spec["name"], ("failed",))[0]
             verdicts[verdict] += 1
-            if figure in result["figures"]:
+            # a row with samples is judged on its worst sample, not on the nominal figure
+            if spec.get("samples"):
+                if spec["name"] in result["judged"]:
+                    value, sample = result["judged"][spec["name"]]
+                    measured.append((f"{entry['name']} {sample}".strip(), value))
+            elif figure in result["figures"]:
                 measured.append((entry["name"], result["figures"][figure]))
         limits = " and ".join(f"{word} {spec[key]:g}" for word, key in (("at least", "min"), ("at most", "max"))
                               if key in spec)

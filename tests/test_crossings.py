@@ -42,3 +42,57 @@ def test_parse_run_fails_on_garbled_or_missing_lines():
 def test_parse_run_fails_on_a_silent_exit():
     quiet = OUTPUT.replace("missed on the schematic", "met on the schematic")
     assert parse(quiet, returncode=1)["failures"]
+
+
+SEEDS = """ac_hi {corner}: gain_db=25.9, f_upper_khz={nominal}
+ac_hi {corner} mismatch: f_upper_khz={worst}..16(sigma 1)
+row f_upper_hi, met on the schematic: {nominal} kHz (at least 10, at most 20) at {corner}
+row f_upper_hi_seeds, met on the schematic: {worst} kHz (at least 10, at most 20) at {corner} sample {sample}; 20 values from {worst} to 16
+"""
+
+SPECS = {"spec": [
+    {"name": "f_upper_hi", "figure": "ac_hi.f_upper_khz", "min": 10, "max": 20, "unit": "kHz"},
+    {"name": "f_upper_hi_seeds", "figure": "ac_hi.f_upper_khz", "min": 10, "max": 20, "unit": "kHz",
+     "samples": 20, "corners": ["ss_0C_1v62"]},
+]}
+
+
+def seeds_run(corner, nominal, worst, sample):
+    output = SEEDS.format(corner=corner, nominal=nominal, worst=worst, sample=sample)
+    result = crossings.parse_run("ac_hi", corner, 0, output, ["f_upper_hi", "f_upper_hi_seeds"])
+    print(f"parse_run: {result}")
+    return result
+
+
+def test_parse_run_keeps_the_judged_worst_sample():
+    result = seeds_run("ss_70C_1v62", 12.16, 10.4079, 18)
+    assert result["failures"] == []
+    assert result["judged"]["f_upper_hi"] == (12.16, "")
+    assert result["judged"]["f_upper_hi_seeds"] == (10.4079, "sample 18")
+
+
+def summary(monkeypatch, runs):
+    monkeypatch.setattr(crossings, "CROSSINGS", [{"name": corner} for corner, *_ in runs])
+    results = {("ac_hi", corner): seeds_run(corner, *rest) for corner, *rest in runs}
+    lines = crossings.summary_lines(SPECS, results)
+    print("\n".join(lines))
+    return lines
+
+
+def test_summary_judges_a_row_with_samples_on_its_worst_sample(monkeypatch):
+    # nominal edges 12.2 and 14 kHz; the seeds go down to 10.4 at the first crossing and 11.9 at the second
+    lines = summary(monkeypatch, [("ss_70C_1v62", 12.2, 10.4, 18), ("ff_0C_1v98", 14.0, 11.9, 3)])
+    assert lines[0].startswith("f_upper_hi: worst 12.2 kHz at ss_70C_1v62 ")
+    assert lines[1].startswith("f_upper_hi_seeds: worst 10.4 kHz at ss_70C_1v62 sample 18 ")
+    # the same values in the other order pick the other crossing
+    lines = summary(monkeypatch, [("ss_70C_1v62", 14.0, 11.9, 3), ("ff_0C_1v98", 12.2, 10.4, 18)])
+    assert lines[0].startswith("f_upper_hi: worst 12.2 kHz at ff_0C_1v98 ")
+    assert lines[1].startswith("f_upper_hi_seeds: worst 10.4 kHz at ff_0C_1v98 sample 18 ")
+
+
+def test_parse_run_fails_on_a_verdict_without_a_figure():
+    output = SEEDS.format(corner="ss_70C_1v62", nominal=12.16, worst=10.4, sample=18)
+    garbled = output.replace("met on the schematic: 10.4 kHz", "met on the schematic: l0.4 kHz")
+    result = crossings.parse_run("ac_hi", "ss_70C_1v62", 0, garbled, ["f_upper_hi", "f_upper_hi_seeds"])
+    assert any("no judged figure" in failure for failure in result["failures"])
+    assert "f_upper_hi_seeds" not in result["judged"]

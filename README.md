@@ -17,30 +17,30 @@ The circuit follows "A 1-V 0.25-µW Inverter Stacking Amplifier With 1.07 Noise 
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/gaivo.toml --release` of this tree at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the drawn core (OTA, bias, CMFB) extracted and the capacitor network and settle switches on the schematic. The worst corner is given. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum. The run ended SIGNOFF FAIL, because a release allows no open item and the low-range start-up row at ff_70C_1v98 is still open (`signoff/pending`). Every other row and the three planted faults of that configuration passed.
+The figures below come from one whole `signoff run signoff/gaivo.toml --release` of this tree at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the drawn core (OTA, bias, CMFB) extracted and the capacitor network and settle switches on the schematic. The worst corner is given. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum. The run ended SIGNOFF PASS: all 43 rows and the three planted faults of that configuration passed, and `signoff/pending` is empty.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
 | peak gain, high range | 25 to 27 dB | 25.93 dB | ss_0C_1v62 | extracted core |
 | peak gain, low range | 25 to 27 dB | 25.93 dB | ff_70C_1v98 | extracted core |
 | input noise, 250 Hz to 10 kHz, high range | ≤ 8 µVrms | 7.32 µVrms | ff_70C_1v98 | extracted core, .noise |
-| upper −3 dB edge, high range | 10 to 20 kHz | 13.67 kHz (11.81 over 20 seeds) | ss_0C_1v62 | extracted core |
-| upper −3 dB edge, low range | 350 to 750 Hz | 511 Hz (490 over 20 seeds at ff) | ss_0C_1v62 | extracted core |
+| upper −3 dB edge, high range | 10 to 20 kHz | 13.67 kHz (11.36 over 20 seeds) | ss_0C_1v62 | extracted core |
+| upper −3 dB edge, low range | 350 to 750 Hz | 511 Hz (471 over 20 seeds at ff) | ss_0C_1v62 | extracted core |
 | supply power, high range | ≤ 4.7 µW at tt | 1.61 µW | tt_27C_1v80 | extracted core |
 | wake-up, high range | ≤ 300 µs | 200 µs (settle falls at 112.5 µs) | every corner | extracted core, RTL sequencer |
 | wake-up with a 100 mV common-mode step | ≤ 300 µs | 200 µs | every corner | extracted core, RTL sequencer |
 | power-down current | ≤ 20 nA at ff, 70 C | 1.13 nA | ff_70C_1v98 | extracted core |
 | gain after wake-up, whole circuit | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core, RTL sequencer |
 | gain at the common-mode peak after a release at its trough | 25 to 27 dB | 25.78 dB | ss_0C_1v62 | extracted core, RTL sequencer |
-| gain at the common-mode trough after a release at its peak | 25 to 27 dB | 25.58 dB | ff_70C_1v98 | extracted core, RTL sequencer |
+| gain at the common-mode trough after a release at its peak | 25 to 27 dB | 25.69 dB | ss_0C_1v62 | extracted core, RTL sequencer |
 | phase margin, signal loop | ≥ 60° | 89.8° | ff_70C_1v98, low range | extracted core |
 | phase margin, common-mode loop | ≥ 45° | 57.6° | ff_70C_1v98, high range | extracted core |
 | phase margin, replica loop, settled and during fast-settle | ≥ 45° | 79.3° | ff_70C_1v98, high range | extracted core |
-| ready window margin, 20 seeds | ≥ 10 mV | 18.4 mV | ff_70C_1v98 | extracted bias |
-| start-up after a supply ramp | ≤ 300 µs | 117.6 µs | ff_70C_1v98 | extracted core, RTL sequencer |
-| start-up after the release, low range | ≤ 300 µs | 5.0 µs at tt and ss, no value at ff (pending) | ff_70C_1v98 | extracted core, RTL sequencer |
+| ready window margin, 20 seeds | ≥ 10 mV | 18.6 mV | ff_70C_1v98 | extracted bias |
+| start-up after a supply ramp | ≤ 300 µs | 117.5 µs | tt_27C_1v80, ff_70C_1v98 | extracted core, RTL sequencer |
+| start-up after the release, low range | ≤ 300 µs | 4.97 µs (settle falls at 1212.5 to 1302.5 µs) | every corner | extracted core, RTL sequencer |
 | NEF, stretch | ≤ 2.5 at tt | 2.45 | tt_27C_1v80 | extracted core |
-| CMRR at 1 kHz, 20 seeds, stretch | ≥ 70 dB | 72.8 dB (median 86.4) | tt_27C_1v80 | extracted core, mismatch |
+| CMRR at 1 kHz, 20 seeds, stretch | ≥ 70 dB | 75.1 dB (median 85.5) | tt_27C_1v80 | extracted core, mismatch |
 | model wake-up against the transistors | ≤ 20 % | 0 % (115 µs and 115 µs at tt) | every corner | model and extracted core |
 | model gain | 25 to 27 dB | 25.95 dB | ss_0C_1v62 | model |
 | model upper edge, high range | 10 to 20 kHz | 13.82 kHz | ss_0C_1v62 | model |
@@ -51,12 +51,12 @@ The figures below come from one whole `signoff run signoff/gaivo.toml --release`
 | sequencer flow, routing violations | 0 | 0 | | routed sequencer |
 | sequencer flow, setup and hold slack, 5 % derate | ≥ 0 ns | hold 0.161 ns (fast), setup 7996.6 ns (slow) | ss_100C_1v60, ff_n40C_1v95 Liberty | routed sequencer |
 
-The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ota.toml`, `gaivo_bias.toml`, `gaivo_cmfb.toml`), each with one row on the block alone.
+The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ota.toml`, `gaivo_bias.toml`, `gaivo_cmfb.toml`), each with its own rows on the block alone.
 
 | block | area | own row |
 |---|---|---|
 | gaivo_ota | 56.2 µm × 92.0 µm (5168 µm²) | bottom-tail mirror ratio, 9.5 to 10.5 |
-| gaivo_bias | 144.8 µm × 203.5 µm (29471 µm²) | replica mid node against vref, ±10 mV |
+| gaivo_bias | 146.9 µm × 203.5 µm (29886 µm²) | replica mid node against vref, ±10 mV; boosted bias lines against their settled values, ≤ 20 mV |
 | gaivo_cmfb | 35.7 µm × 22.2 µm (792 µm²) | common-mode detector offset at full swing, ±5 mV |
 
 ![OTA layout](doc/gaivo_ota_layout.png)
@@ -67,7 +67,7 @@ The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ot
 
 The plots are drawn by `make plots` from that run (extracted core). The differential output settles with an offset of a few millivolts because fast-settle samples the input tone at the moment it releases the gates. The offset decays through the pseudo-resistors.
 
-`make crossings` ran the short benches once at ten crossing corners (`runs/crossings.txt`, extracted core). Every row held at every crossing. The nominal edges ranged from 12.16 to 16.21 kHz and from 442 to 633 Hz, so each keeps at least 10 % from its limits, and the 20-seed rows that signoff runs beside them stayed within 10.75 to 18.09 kHz and 399 to 721 Hz. The NEF, a stretch row stated at tt, reads up to 2.66 at ff_0C_1v98.
+`make crossings` ran the short benches once at ten crossing corners (`runs/crossings.txt`, extracted core). Every row held at every crossing. The nominal edges ranged from 12.16 to 16.21 kHz and from 442 to 633 Hz, so each keeps at least 10 % from its limits, and the 20-seed rows that signoff runs beside them stayed within 10.41 to 19.29 kHz and 382 to 703 Hz (the worst seed, sample 18 at ss_70C_1v62, keeps 4 % from the 10 kHz limit). The NEF, a stretch row stated at tt, reads up to 2.66 at ff_0C_1v98.
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
