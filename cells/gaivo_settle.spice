@@ -1,6 +1,7 @@
 * GAIVO fast-settle switches
 
 .subckt gaivo_settle vdd vss en settle vddl g1p g1n g2p g2n g3p g3n g4p g4n outp outn vb2 vb3 vb4
++ vbn ready_bias ready
 
 * Invert en
 * Long channels here and in the drivers keep the leakage to a few pA at ff and 70 C.
@@ -74,6 +75,116 @@ xswitch_g4p_n g4p close_m4 vb4 vb4 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xswitch_g4p_p g4p close_b_m4 vb4 vb4 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xswitch_g4n_n g4n close_m4 vb4 vb4 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xswitch_g4n_p g4n close_b_m4 vb4 vb4 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Watch the gate bias
+* The M3 and M4 gates keep the line levels of the last release on their
+* capacitors, so a supply or reference change that moves vb3 or vb4 leaves the
+* stack off its bias until the pseudo-resistors catch up, seconds later. A dummy
+* gate for each of these lines, with the gates' own switch and pseudo-resistor
+* but no signal coupling, holds the same level. When a line leaves its dummy by
+* about n UT ln 2 (25 mV at 27 C) either way, ready falls, the sequencer restarts
+* and fast-settle brings the gates to the new levels. The input common mode
+* moves the gates but not the lines or the dummies, so it cannot trip the watch.
+* vb3 follows vref and the reference current, vb4 follows vdd, and vb2 moves with
+* vb3, so two lines are enough.
+
+* Drive the dummy switches
+xnor_w_en_p stack_w en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_w_settle_p close_b_w settle stack_w vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_w_settle_n close_b_w settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnor_w_en_n close_b_w en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_w_p close_w close_b_w vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_w_n close_w close_b_w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Cut the comparators' supply in power-down
+* The lines go to their rails in power-down and turn the input pairs on, so the
+* mirrors would otherwise feed the output pull-downs through them.
+xwatch_header watch_supply en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Hold a dummy M3 gate
+* About 1 pF, so the switch's charge at release moves it by a few millivolts.
+xcap_dummy3 dummy3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xpr_dummy3_gate dummy3 mid_dummy3 mid_dummy3 mid_dummy3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpr_dummy3_line vb3 mid_dummy3 mid_dummy3 mid_dummy3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswitch_dummy3_n dummy3 close_w vb3 vb3 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswitch_dummy3_p dummy3 close_b_w vb3 vb3 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Compare vb3 with its dummy
+* An eighth of a reference unit (6.25 nA) splits over two half pairs. Each half
+* drives a 1:2 mirror against the other input, so up3 falls when vb3 carries
+* twice its dummy's current and down3 when the dummy carries twice vb3's.
+xtail3_1 tail3 vbn tail3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3_2 tail3_1 vbn tail3_2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3_3 tail3_2 vbn tail3_3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3_4 tail3_3 vbn tail3_4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3_5 tail3_4 vbn tail3_5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3_6 tail3_5 vbn tail3_6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3_7 tail3_6 vbn tail3_7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail3_8 tail3_7 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xline3_up up3 vb3 tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy3_up mirror3_up dummy3 tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xline3_down mirror3_down vb3 tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy3_down down3 dummy3 tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload3_up mirror3_up mirror3_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy3_up_1 up3 mirror3_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy3_up_2 up3 mirror3_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload3_down mirror3_down mirror3_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy3_down_1 down3 mirror3_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy3_down_2 down3 mirror3_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold the comparator outputs low in power-down
+xoff3_up up3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff3_down down3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Hold a dummy M4 gate
+* About 1 pF, so the switch's charge at release moves it by a few millivolts.
+xcap_dummy4 dummy4 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xpr_dummy4_gate dummy4 mid_dummy4 mid_dummy4 mid_dummy4 sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpr_dummy4_line vb4 mid_dummy4 mid_dummy4 mid_dummy4 sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswitch_dummy4_n dummy4 close_w vb4 vb4 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xswitch_dummy4_p dummy4 close_b_w vb4 vb4 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Compare vb4 with its dummy
+* An eighth of a reference unit (6.25 nA) splits over two half pairs. Each half
+* drives a 1:2 mirror against the other input, so up4 falls when vb4 carries
+* twice its dummy's current and down4 when the dummy carries twice vb4's.
+xtail4_1 tail4 vbn tail4_1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail4_2 tail4_1 vbn tail4_2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail4_3 tail4_2 vbn tail4_3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail4_4 tail4_3 vbn tail4_4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail4_5 tail4_4 vbn tail4_5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail4_6 tail4_5 vbn tail4_6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail4_7 tail4_6 vbn tail4_7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail4_8 tail4_7 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xline4_up up4 vb4 tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy4_up mirror4_up dummy4 tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xline4_down mirror4_down vb4 tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy4_down down4 dummy4 tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload4_up mirror4_up mirror4_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy4_up_1 up4 mirror4_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy4_up_2 up4 mirror4_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload4_down mirror4_down mirror4_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy4_down_1 down4 mirror4_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy4_down_2 down4 mirror4_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold the comparator outputs low in power-down
+xoff4_up up4 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoff4_down down4 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Gate ready with the watch
+* A low comparator output sits at its tail, not at vss, so the NAND draws some
+* current while the watch trips. That lasts only until fast-settle closes the
+* dummy switches.
+xnand_ready_bias_n ready_b ready_bias nand_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnand_ready_bias_p ready_b ready_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnand_up3_n nand_1 up3 nand_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnand_up3_p ready_b up3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnand_down3_n nand_2 down3 nand_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnand_down3_p ready_b down3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnand_up4_n nand_3 up4 nand_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnand_up4_p ready_b up4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnand_down4_n nand_4 down4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnand_down4_p ready_b down4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_n ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Model the well junctions
 * Areas are estimates until the block is drawn. The p-well to deep n-well diode is

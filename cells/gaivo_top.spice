@@ -9,8 +9,9 @@
 
 Xota vdd vss g1p g1n g2p g2n g3p g3n g4p g4n otap otan vcmt vbn vbc5 vbc6 gaivo_ota
 Xcmfb vdd vss outp outn vref vcmc vbn gaivo_cmfb
-Xbias vdd vss ibias en range boost vref vbn vb2 vb3 vb4 vbc5 vbc6 ready vrep gaivo_bias
+Xbias vdd vss ibias en range boost vref vbn vb2 vb3 vb4 vbc5 vbc6 ready_bias vrep gaivo_bias
 Xcapnet vdd vss inp inn outp outn g1p g1n g2p g2n g3p g3n g4p g4n vb2 vb3 vb4 range gaivo_capnet
-Xsettle vdd vss en settle vddl g1p g1n g2p g2n g3p g3n g4p g4n outp outn vb2 vb3 vb4 gaivo_settle
+Xsettle vdd vss en settle vddl g1p g1n g2p g2n g3p g3n g4p g4n outp outn vb2 vb3 vb4
++ vbn ready_bias ready gaivo_settle
 
 .ends gaivo_top

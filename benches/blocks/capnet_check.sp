@@ -49,7 +49,7 @@ vq_g3n q_g3n 0 dc {vline3} ac 1
 vq_g4p q_g4p 0 dc {vline4} ac 1
 vq_g4n q_g4n 0 dc {vline4} ac 1
 xqnet vdd 0 common common outp outn q_g1p q_g1n q_g2p q_g2n q_g3p q_g3n q_g4p q_g4n vb2 vb3 vb4 high gaivo_capnet
-xqopen vdd 0 high low q_vddl q_g1p q_g1n q_g2p q_g2n q_g3p q_g3n q_g4p q_g4n outp outn vb2 vb3 vb4 gaivo_settle
+xqopen vdd 0 high low q_vddl q_g1p q_g1n q_g2p q_g2n q_g3p q_g3n q_g4p q_g4n outp outn vb2 vb3 vb4 0 0 q_ready gaivo_settle
 
 * Feed a network with open settle switches from the electrode model
 vin_p in_p 0 dc {vout} ac 0.5
@@ -57,7 +57,7 @@ vin_n in_n 0 dc {vout} ac -0.5
 relectrode_p in_p t_inp 10k
 relectrode_n in_n t_inn 10k
 xnet vdd 0 t_inp t_inn outp outn t_g1p t_g1n t_g2p t_g2n t_g3p t_g3n t_g4p t_g4n vb2 vb3 vb4 high gaivo_capnet
-xopen vdd 0 high low t_vddl t_g1p t_g1n t_g2p t_g2n t_g3p t_g3n t_g4p t_g4n outp outn vb2 vb3 vb4 gaivo_settle
+xopen vdd 0 high low t_vddl t_g1p t_g1n t_g2p t_g2n t_g3p t_g3n t_g4p t_g4n outp outn vb2 vb3 vb4 0 0 t_ready gaivo_settle
 .nodeset v(t_g1p)={vout} v(t_g1n)={vout} v(t_g2p)={vline2} v(t_g2n)={vline2}
 .nodeset v(t_g3p)={vline3} v(t_g3n)={vline3} v(t_g4p)={vline4} v(t_g4n)={vline4}
 

@@ -37,7 +37,7 @@ vg_g3p g3p 0 dc {vline3} ac 1
 vg_g3n g3n 0 dc {vline3} ac 1
 vg_g4p g4p 0 dc {vline4} ac 1
 vg_g4n g4n 0 dc {vline4} ac 1
-xdut vdd_dut 0 en settle rail g1p g1n g2p g2n g3p g3n g4p g4n outp outn vb2 vb3 vb4 gaivo_settle
+xdut vdd_dut 0 en settle rail g1p g1n g2p g2n g3p g3n g4p g4n outp outn vb2 vb3 vb4 0 0 watch_ready gaivo_settle
 
 * Load the sequencer rail, or tie it to vss in power-down
 iload rail 0 {iload}
@@ -51,7 +51,7 @@ vin_common j_in 0 {vout}
 relectrode_p j_in j_inp 10k
 relectrode_n j_in j_inn 10k
 xjnet vdd 0 j_inp j_inn outp outn j_g1p j_g1n j_g2p j_g2n j_g3p j_g3n j_g4p j_g4n vb2 vb3 vb4 high gaivo_capnet
-xjswitch vdd 0 high j_settle j_rail j_g1p j_g1n j_g2p j_g2n j_g3p j_g3n j_g4p j_g4n outp outn vb2 vb3 vb4 gaivo_settle
+xjswitch vdd 0 high j_settle j_rail j_g1p j_g1n j_g2p j_g2n j_g3p j_g3n j_g4p j_g4n outp outn vb2 vb3 vb4 0 0 j_ready gaivo_settle
 
 * Load the gates with an estimate of the OTA input capacitance
 cota_g1p j_g1p 0 0.2p

@@ -29,7 +29,7 @@ voutp outp 0 dc {range_level > 0 ? vcm_hi : vcm_lo} ac 0
 voutn outn 0 dc {range_level > 0 ? vcm_hi : vcm_lo} ac 0 180
 
 Xcapnet vdd 0 inp inn outp outn g1p g1n g2p g2n g3p g3n g4p g4n vb2 vb3 vb4 range gaivo_capnet
-Xsettle vdd 0 en settle vddl g1p g1n g2p g2n g3p g3n g4p g4n outp outn vb2 vb3 vb4 gaivo_settle
+Xsettle vdd 0 en settle vddl g1p g1n g2p g2n g3p g3n g4p g4n outp outn vb2 vb3 vb4 0 0 watch_ready gaivo_settle
 
 .control
 set num_threads=1

@@ -22,9 +22,9 @@ Rrange range_src range 10k
 vcore vss_core 0 0
 Xota vdd vss_core g1p g1n g2p g2n g3p g3n g4p g4n outp outn vcmc vbn vbc5 vbc6 gaivo_ota
 Xcmfb vdd 0 outp outn vref vcmc vbn gaivo_cmfb
-Xbias vdd 0 ibias en range boost vref vbn vrep vb3 vb4 vbc5 vbc6 ready vrep gaivo_bias
+Xbias vdd 0 ibias en range boost vref vbn vrep vb3 vb4 vbc5 vbc6 ready_bias vrep gaivo_bias
 Xcapnet vdd 0 inp inn outp outn g1p g1n g2p g2n g3p g3n g4p g4n vrep vb3 vb4 range gaivo_capnet
-Xsettle vdd 0 en settle vddl g1p g1n g2p g2n g3p g3n g4p g4n outp outn vrep vb3 vb4 gaivo_settle
+Xsettle vdd 0 en settle vddl g1p g1n g2p g2n g3p g3n g4p g4n outp outn vrep vb3 vb4 vbn ready_bias ready gaivo_settle
 Xload outp outn bench_load
 
 .control
