@@ -79,6 +79,7 @@ runs: deps build
 	$(PYTHON) runs/record.py range_change
 	$(PYTHON) runs/record.py wake_count0
 	$(PYTHON) runs/record.py psrr
+	$(PYTHON) runs/record.py supply_step_quiet
 	$(PYTHON) runs/record.py thd_lo
 
 # real-number model against the transistors at typical

@@ -8,7 +8,8 @@ supply_ramp: supply ramp from 1.98 to 1.62 V in 10 ms while running, high range
 .include rtl/gaivo_seq.spice
 .include benches/fixture.spice
 
-* The logic pins keep their corner level, which lies inside 1.62 to 1.98 V.
+* The logic pins stay at 1.8 V. They drive gates only, so 0.18 V above the
+* supply at the end of the ramp draws nothing.
 vdd vdd 0 pwl(0 1.98 0.4m 1.98 10.4m 1.62)
 Ebench vbench 0 vdd 0 1
 Xreference vdd vbench ibias bench_reference

@@ -7,15 +7,9 @@ supply_step_up: 50 mV supply step up in 20 us while running, high range
 .include cells/gaivo_top.spice
 .include rtl/gaivo_seq.spice
 .include benches/fixture.spice
-
-* step between the corner's supply and 50 mV toward the middle of the range
-.param vother={vdd < 1.8 ? vdd + 0.05 : vdd - 0.05}
-.param vlow={min(vdd, vother)}
-.param vhigh={max(vdd, vother)}
-vdd vdd 0 pwl(0 {vlow} 0.4m {vlow} 0.42m {vhigh})
-Ebench vbench 0 vdd 0 1
-Xreference vdd vbench ibias bench_reference
-.include benches/running.spice
+.param step_down=0
+.param quiet_reference=0
+.include benches/supply_step.spice
 
 .control
 set num_threads=1

@@ -343,3 +343,63 @@ figure of every row from the bench's nominal line. It now takes a row with
 samples from the figure that signoff judged, with the sample, and a verdict
 without a figure fails the run (tests/test_crossings.py). The runs themselves
 were not affected; the report was written again by make crossings.
+
+Reference current under a supply change
+---------------------------------------
+
+The bench reference is a pfet_01v8 mirror whose input branch ran from a
+separate, quiet bench supply while its output device sat on vdd. Any change of
+vdd then changed the output device's Vsg as well, about 3 % of the 50 nA per
+millivolt in weak inversion. A 50 mV step of vdd moved the reference by a factor
+of about four, and 1 mV of ripple at 1 kHz moved it by 1.4 nA, which mismatch
+turned into differential output: the supply rejection read 41.3 dB worst of 20
+seeds at tt (runs/psrr.txt before this change). A reference generator on the
+same supply keeps its current when vdd moves, so the input branch's supply now
+follows vdd (benches/supply.spice), while its current is still kept out of the
+IP's supply current. The supply rejection then reads 71.0 dB worst of 20 seeds
+at tt (psrr, signoff sim, extracted core), and the 50 mV supply steps hold the
+gain at every corner without further change (25.90 to 25.92 dB).
+
+The held level of the gates
+---------------------------
+
+With the reference held, a 10 ms ramp of vdd from 1.98 to 1.62 V with en high
+still left the 1 kHz gain at 24.86 dB 1 ms after the ramp (supply_ramp, tt,
+extracted core). The gates keep the line levels of the last release on their
+capacitors while vb4 follows vdd and vb3 follows vref, and the pseudo-resistors
+take seconds to bring them back. gaivo_settle now holds a dummy M3 gate and a
+dummy M4 gate, each with the gates' own switch and pseudo-resistor but no
+signal coupling, and compares vb3 and vb4 with them. When a line leaves its
+dummy by about 29 mV at tt (21 to 25 mV at ss and 31 to 44 mV at ff over 20
+seeds, watch_window), ready falls and the sequencer runs fast-settle again.
+During the ramp this happens every 0.65 ms (15 times), the last release falls
+70 us before the ramp ends, and the gain reads 25.90 dB. A 50 mV step trips the
+watch at tt and ss and not at ff, where the core holds the step anyway.
+
+The watch also mends the case with a reference that moves with the supply. With
+the reference's gate supply held at its starting level, a 50 mV step down
+moves the reference by about a factor of four, and the gain 1 to 2 ms later
+reads 25.87, 25.85 and 25.88 dB at tt, ss and ff (runs/supply_step_quiet.txt,
+schematic). The review of the closed specification read -0.67 dB for 40 mV in
+that case without the watch. A 180 mV step of that kind at ss cuts the
+reference to under 1 % and reads 20.5 dB. That is a lost reference, not a
+supply step, and no row asks for it.
+
+Watch comparators in power-down
+-------------------------------
+
+The first watch pulled its comparator outputs to vss in power-down. vb4 goes to
+vdd there and turns its input pair on, so each pfet mirror fed an output
+pull-down through the pair and the tail node, and the power-down bench read
+18.6 uA at ff and 70 C. A pfet header now cuts the mirrors' supply in
+power-down, and the bench reads 1.18 nA (powerdown, ff_70C_1v98, extracted
+core).
+
+Behavioural source for the bench supply
+---------------------------------------
+
+The first step bench made the reference's gate supply with a B source that
+mixed a held level and v(vdd). Its operating point failed gmin stepping, the
+transient started from a wrong state, and the gain read -94.8 dB at tt. A
+linear E source in series with a V source gives the same level, and the
+operating point converges.

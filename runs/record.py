@@ -15,6 +15,9 @@ RECORDS = {
                      "1 kHz gain from 300 us to 1.3 ms after range rises from the low to the high range while enabled"),
     "wake_count0": ("runs/records.toml", "schematic", [(TYPICAL, 0)],
                     "wake-up from power-down with count = 0, high range"),
+    "supply_step_quiet": ("runs/records.toml", "schematic", [(corner, 0) for corner in CORNERS],
+                          "1 kHz gain 1 to 2 ms after a 50 mV supply step down with the reference's gate supply held"
+                          " at its starting level, so that the reference current falls with the step"),
     "psrr": ("signoff/gaivo.toml", "extracted core", [(corner, 0) for corner in CORNERS] + [(TYPICAL, 20)],
              "supply rejection at 1 kHz in both ranges, to the differential output and to the output common mode"),
     "thd_lo": ("signoff/gaivo.toml", "extracted core", [(corner, 0) for corner in CORNERS],
