@@ -144,10 +144,23 @@ Second review
    * - S5
      - The model's wake-up row could read 0 % for a model that is far off.
      - high
-     - The model row will use one-period windows started every 5 us; the
-       measurement is written and tested (wake_time_windows_us).
-     - model_wake, built later on this measure: 0 % at every corner (115 us
-       in the model and on the transistors at tt, whole run). Passes.
+     - The measure first used for this row could not see a wrong model. Its
+       windows started every 5 us and only those from the fall of settle were
+       judged, so any model that settled within one step read the release
+       time. The review of the closed specification found gm x4, CL / 2,
+       tau_cm / 3 and r_pseudo / 10 at 0 % and gm / 2 at 17 %. The row now
+       uses windows started every 0.1 us from enable, judged to 1 % of
+       amplitude and 1 mV of common mode against settled final values, and
+       the bench also compares count 0, the gain and both upper edges with
+       the transistors at the same corner.
+     - model_wake, model_wake_count0, model_gain_error, model_gain_lo_error,
+       model_f_upper_hi_error and model_f_upper_lo_error, from
+       ``signoff sim`` of the model bench at the three corners, extracted
+       core. Wake-up 0.56 to 2.97 %, count 0 3.45 to 14.44 %, gain within
+       0.018 dB, edges within 1.32 %. tests/test_model_bench.py runs a model
+       with half gm, which reads 37.6 % and fails. In model runs with the tt
+       parameters, one scaled at a time, tau_cm / 3 (-19.0 % at count 0) and
+       r_pseudo / 10 still pass. Passes.
 
 Review of the first build
 -------------------------

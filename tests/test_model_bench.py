@@ -56,104 +56,146 @@ def test_projection_window_outside_record():
         measure_model.tone_projection(time, outp - outn, TONE, 1.2e-3)
 
 
-# wake-up time on one-period windows
+# wake-up settling on one-period windows from enable
 
-def test_wake_amplitude_rising_step():
-    # The tone starts at 137.5 us. The window from 130 us is 7.1% short of the
-    # final amplitude and the one from 135 us 2.5%.
-    time, outp, outn = wake_record(amplitude_step(0.0, AMPLITUDE, 137.5e-6))
-    wake = measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE + 30e-6, TONE, COMMON, AMPLITUDE)
-    print(f"wake, rising step: {wake} us")
-    assert wake == pytest.approx(135.0)
+def step_excess(delay, scale):
+    """Return the projected amplitude, relative to final, of a window that starts delay before a step at a trough.
 
-
-def test_wake_amplitude_falling_step():
-    # Four times the amplitude until 126 us leaves the window from 120 us 13%
-    # over the final amplitude and the one from 125 us 2.4%.
-    time, outp, outn = wake_record(amplitude_step(4 * AMPLITUDE, AMPLITUDE, 126e-6))
-    wake = measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE + 30e-6, TONE, COMMON, AMPLITUDE)
-    print(f"wake, falling step: {wake} us")
-    assert wake == pytest.approx(125.0)
+    Before the step the amplitude is (1 + scale) times its final value. Only
+    the part of the window before the step differs, and its projection on the
+    tone integrates in closed form.
+    """
+    omega = 2 * np.pi * TONE
+    period = 1 / TONE
+    real = period + scale * (delay + np.sin(2 * omega * delay) / (2 * omega))
+    imaginary = scale * (1 - np.cos(2 * omega * delay)) / (2 * omega)
+    return abs(complex(real, imaginary)) / period
 
 
-def test_wake_swapped_outputs_same_answer():
-    time, outp, outn = wake_record(amplitude_step(0.0, AMPLITUDE, 137.5e-6))
-    wake = measure_model.wake_projection_us(time, outn, outp, ENABLE, ENABLE + 30e-6, TONE, COMMON, AMPLITUDE)
-    assert wake == pytest.approx(135.0)
+def step_answer_us(step_at, scale, tolerance=0.01):
+    """Return the settling time in us for an amplitude step at step_at, bisecting the closed form."""
+    level = 1 + tolerance if scale > 0 else 1 - tolerance
+    low, high = 0.0, 0.25 / TONE
+    for _ in range(80):
+        middle = (low + high) / 2
+        if (step_excess(middle, scale) - level) * (step_excess(low, scale) - level) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (step_at - low) * 1e6
 
 
-def test_wake_wrong_final_amplitude_fails():
-    time, outp, outn = wake_record(amplitude_step(0.0, AMPLITUDE, 137.5e-6))
-    with pytest.raises(MeasureError, match="last window"):
-        measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE + 30e-6, TONE, COMMON, 2 * AMPLITUDE)
+def settling_record(before, step_at, deviation=None, stop=0.8e-3, step=0.02e-6):
+    """Return time, outp and outn for a 5 kHz tone from enable whose amplitude steps from before to AMPLITUDE."""
+    time = np.arange(0, stop + step / 2, step)
+    amplitude = np.where(time < ENABLE + step_at, before, AMPLITUDE)
+    differential = amplitude * np.sin(2 * np.pi * TONE * (time - ENABLE))
+    level = COMMON + (deviation(time - ENABLE) if deviation else 0.0)
+    return time, level + differential / 2, level - differential / 2
 
 
-def test_wake_not_before_release():
-    # The tone starts at 37.5 us, so windows pass from 35 us on, but those
-    # before the release at 93 us are not judged and the first judged start,
-    # 95 us, is the answer.
-    time, outp, outn = wake_record(amplitude_step(0.0, AMPLITUDE, 37.5e-6))
-    early = measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE, TONE, COMMON, AMPLITUDE)
-    late = measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE + 93e-6, TONE, COMMON, AMPLITUDE)
-    on_grid = measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE + 95e-6, TONE, COMMON, AMPLITUDE)
-    print(f"wake: {early} us released at enable, {late} us released at 93 us, {on_grid} us released at 95 us")
-    assert early == pytest.approx(35.0)
-    assert late == pytest.approx(95.0)
-    assert on_grid == pytest.approx(95.0)
+def common_decay(initial, constant):
+    return lambda after: np.where(after < 0, initial, initial * np.exp(-np.maximum(after, 0) / constant))
 
 
-def test_wake_window_straddling_release_is_not_judged():
-    # The window from 55 us would pass, and the one from 60 us holds the release.
-    time, outp, outn = wake_record(amplitude_step(0.0, AMPLITUDE, 57.5e-6))
-    early = measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE, TONE, COMMON, AMPLITUDE)
-    late = measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE + 61e-6, TONE, COMMON, AMPLITUDE)
-    assert early == pytest.approx(55.0)
-    assert late == pytest.approx(65.0)
+@pytest.mark.parametrize("before, scale", [(2 * AMPLITUDE, 1.0), (0.5 * AMPLITUDE, -0.5), (0.0, -1.0)])
+def test_settling_amplitude_step(before, scale):
+    # The step falls on the trough at 150 us after enable, where a window that
+    # starts 1 to 2 us earlier first misses by 1 %.
+    time, outp, outn = settling_record(before, 150e-6)
+    wake = measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON, AMPLITUDE)
+    expected = step_answer_us(150e-6, scale)
+    print(f"settling, amplitude {before / AMPLITUDE:g} times final before 150 us: {wake:.3f} us, "
+          f"closed form {expected:.3f} us")
+    # The trapezoid rule places a jump half a 0.1 us step early.
+    assert wake == pytest.approx(expected - 0.05, abs=0.02)
 
 
-def test_wake_common_mode_excursion():
-    # 20 mV off until 150.2 us: every window that holds a point before it fails.
-    common = lambda time: np.where(time < ENABLE + 150.2e-6, COMMON + 0.020, COMMON)  # noqa: E731
-    time, outp, outn = wake_record(lambda time: np.full(time.size, AMPLITUDE), common)
-    wake = measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE + 30e-6, TONE, COMMON, AMPLITUDE)
-    print(f"wake, common-mode step: {wake} us")
-    assert wake == pytest.approx(155.0)
+def test_settling_amplitude_tolerance_scales():
+    time, outp, outn = settling_record(2 * AMPLITUDE, 150e-6)
+    wide = measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON, AMPLITUDE, amplitude_tolerance=0.02)
+    assert wide == pytest.approx(step_answer_us(150e-6, 1.0, 0.02) - 0.05, abs=0.02)
+    assert 150 - wide > 1.8 * (150 - step_answer_us(150e-6, 1.0))
 
 
-def test_wake_common_mode_inside_tolerance():
-    common = lambda time: np.where(time < ENABLE + 150.2e-6, COMMON - 0.009, COMMON)  # noqa: E731
-    time, outp, outn = wake_record(lambda time: np.full(time.size, AMPLITUDE), common)
-    wake = measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE + 30e-6, TONE, COMMON, AMPLITUDE)
-    assert wake == pytest.approx(30.0)
+def test_settling_swapped_outputs_same_answer():
+    time, outp, outn = settling_record(2 * AMPLITUDE, 150e-6)
+    forward = measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON, AMPLITUDE)
+    swapped = measure_model.wake_settling_us(time, outn, outp, ENABLE, TONE, COMMON, AMPLITUDE)
+    assert swapped == pytest.approx(forward, abs=1e-9)
 
 
-def test_wake_short_tail_fails():
-    # Settled at 735 us, which leaves 545 us of record.
-    time, outp, outn = wake_record(amplitude_step(0.0, AMPLITUDE, 737.5e-6))
+def test_settling_common_mode_decay():
+    # 5 mV decaying with 20 us crosses 1 mV at 20 ln 5 = 32.19 us.
+    time, outp, outn = settling_record(AMPLITUDE, 0.0, common_decay(5e-3, 20e-6))
+    wake = measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON, AMPLITUDE)
+    print(f"settling, common mode 5 mV with 20 us: {wake:.3f} us")
+    assert wake == pytest.approx(20 * np.log(5), abs=0.01)
+
+
+def test_settling_common_mode_below_final():
+    time, outp, outn = settling_record(AMPLITUDE, 0.0, common_decay(-5e-3, 20e-6))
+    wake = measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON, AMPLITUDE)
+    assert wake == pytest.approx(20 * np.log(5), abs=0.01)
+
+
+def test_settling_common_mode_inside_tolerance():
+    time, outp, outn = settling_record(AMPLITUDE, 0.0, common_decay(0.9e-3, 1e-3))
+    assert measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON, AMPLITUDE) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("constant, later", [(20e-6, "amplitude"), (100e-6, "common mode")])
+def test_settling_takes_the_later_figure(constant, later):
+    # The amplitude settles near 149 us; the common mode at 32.19 us or 160.94 us.
+    time, outp, outn = settling_record(2 * AMPLITUDE, 150e-6, common_decay(5e-3, constant))
+    wake = measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON, AMPLITUDE)
+    amplitude_time = step_answer_us(150e-6, 1.0) - 0.05
+    common_time = constant * 1e6 * np.log(5)
+    print(f"settling, {later} later: {wake:.3f} us")
+    assert wake == pytest.approx(max(amplitude_time, common_time), abs=0.02)
+
+
+def test_settling_judges_windows_before_the_release():
+    # A record that is settled from enable reads 0, wherever settle falls.
+    time, outp, outn = settling_record(AMPLITUDE, 0.0)
+    assert measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON, AMPLITUDE) == pytest.approx(0.0)
+
+
+def test_settling_wrong_final_amplitude_fails():
+    time, outp, outn = settling_record(0.0, 150e-6)
+    with pytest.raises(MeasureError, match="still outside"):
+        measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON, 1.02 * AMPLITUDE)
+
+
+def test_settling_wrong_final_common_mode_fails():
+    time, outp, outn = settling_record(0.0, 150e-6)
+    with pytest.raises(MeasureError, match="common mode: still outside"):
+        measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON + 1.5e-3, AMPLITUDE)
+
+
+def test_settling_short_tail_fails():
+    # Settled near 449 us, which leaves 331 us of record.
+    time, outp, outn = settling_record(0.0, 450e-6)
     with pytest.raises(MeasureError, match="periods of record"):
-        measure_model.wake_projection_us(time, outp, outn, ENABLE, ENABLE + 30e-6, TONE, COMMON, AMPLITUDE)
+        measure_model.wake_settling_us(time, outp, outn, ENABLE, TONE, COMMON, AMPLITUDE)
 
 
 @pytest.mark.parametrize("change, message", [
     ("nan", "nan or inf"),
     ("short", "points against"),
-    ("release_early", "release time"),
-    ("release_late", "release time"),
     ("enable_outside", "enable time"),
     ("zero_final", "must be positive"),
     ("time_back", "not strictly increasing"),
+    ("no_period", "less than one period"),
+    ("negative_tolerance", "must be positive"),
 ])
-def test_wake_garbled_inputs(change, message):
-    time, outp, outn = wake_record(amplitude_step(0.0, AMPLITUDE, 137.5e-6))
-    release, enable, final = ENABLE + 30e-6, ENABLE, AMPLITUDE
+def test_settling_garbled_inputs(change, message):
+    time, outp, outn = settling_record(0.0, 150e-6, stop=0.6e-3, step=0.5e-6)
+    enable, final, tolerance = ENABLE, AMPLITUDE, 0.01
     if change == "nan":
         outp[100] = np.nan
     elif change == "short":
         outn = outn[:-1]
-    elif change == "release_early":
-        release = ENABLE - 1e-6
-    elif change == "release_late":
-        release = time[-1] + 1e-6
     elif change == "enable_outside":
         enable = -1e-6
     elif change == "zero_final":
@@ -161,15 +203,76 @@ def test_wake_garbled_inputs(change, message):
     elif change == "time_back":
         time = time.copy()
         time[50] = time[49]
+    elif change == "no_period":
+        enable = time[-1] - 150e-6
+    elif change == "negative_tolerance":
+        tolerance = -0.01
     with pytest.raises(MeasureError, match=message):
-        measure_model.wake_projection_us(time, outp, outn, enable, release, TONE, COMMON, final)
+        measure_model.wake_settling_us(time, outp, outn, enable, TONE, COMMON, final, amplitude_tolerance=tolerance)
 
+
+# final values of a settled record
 
 def test_tail_finals():
     time, outp, outn = wake_record(lambda time: np.full(time.size, AMPLITUDE))
     common, amplitude = measure_model.tail_finals(time, outp + 0.01, outn + 0.01, TONE)
     assert common == pytest.approx(COMMON + 0.01, abs=1e-6)
     assert amplitude == pytest.approx(AMPLITUDE, rel=1e-4)
+
+
+def test_tail_finals_before_the_end():
+    time, outp, outn = wake_record(amplitude_step(2 * AMPLITUDE, AMPLITUDE, 800e-6))
+    common, amplitude = measure_model.tail_finals(time, outp, outn, TONE, ENABLE + 700e-6)
+    assert common == pytest.approx(COMMON, abs=1e-6)
+    assert amplitude == pytest.approx(2 * AMPLITUDE, rel=1e-4)
+
+
+def test_settled_finals_known_answer():
+    time, outp, outn = wake_record(lambda time: np.full(time.size, AMPLITUDE))
+    common, amplitude = measure_model.settled_finals(time, outp - 0.02, outn - 0.02, TONE, 1e-3)
+    print(f"settled finals: {common:.6f} V, {amplitude * 1e3:.5f} mV")
+    assert common == pytest.approx(COMMON - 0.02, abs=1e-6)
+    assert amplitude == pytest.approx(AMPLITUDE, rel=1e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("amplitude_up", "amplitude moves"),
+    ("amplitude_down", "amplitude moves"),
+    ("common_up", "common mode moves"),
+    ("common_down", "common mode moves"),
+    ("too_early", "not inside the record"),
+])
+def test_settled_finals_moving_record_fails(change, message):
+    # The amplitude moves by 0.3 % and the common mode by 0.3 mV over the last millisecond.
+    drift = lambda time: np.clip((time - 0.25e-3) / 1e-3, 0, None)  # noqa: E731
+    amplitude, common, earlier = None, None, 1e-3
+    if change == "amplitude_up":
+        amplitude = lambda time: AMPLITUDE * (1 + 0.003 * drift(time))  # noqa: E731
+    elif change == "amplitude_down":
+        amplitude = lambda time: AMPLITUDE * (1 - 0.003 * drift(time))  # noqa: E731
+    elif change == "common_up":
+        common = lambda time: COMMON + 0.3e-3 * drift(time)  # noqa: E731
+    elif change == "common_down":
+        common = lambda time: COMMON - 0.3e-3 * drift(time)  # noqa: E731
+    elif change == "too_early":
+        earlier = 1.2e-3
+    time, outp, outn = wake_record(amplitude or (lambda time: np.full(time.size, AMPLITUDE)), common)
+    with pytest.raises(MeasureError, match=message):
+        measure_model.settled_finals(time, outp, outn, TONE, earlier)
+
+
+# model against transistors
+
+@pytest.mark.parametrize("model, transistors, expected", [(125.0, 100.0, 25.0), (100.0, 125.0, -20.0),
+                                                          (14.3, 14.2, 0.704225)])
+def test_relative_error_both_orders(model, transistors, expected):
+    assert model_bench.relative_error_pct(model, transistors) == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("model, transistors", [(125.0, 0.0), (125.0, -3.0), (float("nan"), 100.0)])
+def test_relative_error_garbled(model, transistors):
+    with pytest.raises(model_bench.BenchError, match="cannot compare"):
+        model_bench.relative_error_pct(model, transistors)
 
 
 # edges of settle and ready
@@ -333,12 +436,53 @@ def test_model_wake_through_runner(tmp_path):
     wake, release, ready, amplitude = model_bench.model_wake(binary, tmp_path, parameters)
     print(f"model: ready {ready:.2f} us, release {release:.2f} us, wake {wake:.2f} us, {amplitude * 1e3:.4f} mV")
 
-    # Ready falls between the clock edges at 25 and 35 us after enable, so the
-    # sequencer releases nine edges later and the first window starts at 115 us.
+    # Ready rises between the clock edges at 25 and 35 us after enable, so the
+    # sequencer releases nine edges later, and the loop takes about 10 us more.
     assert ready == pytest.approx(26.2, abs=0.6)
     assert release == pytest.approx(115.0, abs=0.5)
-    assert wake == pytest.approx(115.0)
+    assert wake == pytest.approx(125.0, abs=1.0)
     assert amplitude == pytest.approx(9.35e-3, rel=0.02)
+
+
+# The transistors' wake-up at count 6, wake_tran_us of the model bench at
+# tt_27C_1v80 with the extracted core.
+TRANSISTOR_WAKE_TT_US = 121.42
+
+
+def scaled_parameters(folder, name, scale):
+    """Write the recorded tt parameters with gm_hi multiplied by scale."""
+    lines = []
+    for line in (CASES / "model_bench_params_tt.txt").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == "gm_hi":
+            line = f"gm_hi {float(fields[1]) * scale:.9e}"
+        lines.append(line)
+    path = folder / f"{name}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_model_wake_row_sees_half_gm(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    binary = model_bench.compile_model(tmp_path)
+
+    # run the recorded model and one with half its transconductance
+    wakes = {}
+    for name, scale in (("unchanged", 1.0), ("half_gm", 0.5)):
+        parameters = scaled_parameters(tmp_path, name, scale)
+        wakes[name] = model_bench.model_wake(binary, tmp_path, parameters)[0]
+    errors = {name: abs(model_bench.relative_error_pct(wake, TRANSISTOR_WAKE_TT_US)) for name, wake in wakes.items()}
+    against_unchanged = abs(model_bench.relative_error_pct(wakes["half_gm"], wakes["unchanged"]))
+    for name in wakes:
+        print(f"model, {name}: wake {wakes[name]:.2f} us, {errors[name]:.1f} % from the transistors' "
+              f"{TRANSISTOR_WAKE_TT_US} us")
+    print(f"model, half gm against unchanged: {against_unchanged:.1f} %")
+
+    # judge both against the row's 20 %
+    assert errors["unchanged"] <= 20
+    assert errors["half_gm"] > 20
+    assert against_unchanged > 20
 
 
 def test_model_runner_rejects_garbled_parameters(tmp_path):

@@ -35,12 +35,6 @@ def _projection(time, signal, frequency, start, points):
     return 2.0 * abs(np.mean(samples * np.exp(-1j * phase)))
 
 
-def _window_deviation(time, signal, final, start, stop):
-    inside = (time > start) & (time < stop)
-    ends = np.interp([start, stop], time, signal)
-    return float(np.max(np.abs(np.concatenate([signal[inside], ends]) - final)))
-
-
 def tone_projection(time, signal, frequency, start, points=256):
     """Return the amplitude of the tone at frequency over the one period from start."""
     time = measure._scale(time, "projection time")
@@ -52,75 +46,92 @@ def tone_projection(time, signal, frequency, start, points=256):
     return float(_projection(time, signal, frequency, start, points))
 
 
-def tail_finals(time, outp, outn, frequency):
-    """Return the common mode and tone amplitude over the last whole period of a record."""
+def tail_finals(time, outp, outn, frequency, stop=None):
+    """Return the common mode and tone amplitude over the period that ends at stop, or at the end of the record."""
     time = measure._scale(time, "tail time")
     outp = measure._signal(outp, "tail outp")
     outn = measure._signal(outn, "tail outn")
     measure._same_length(time, outp, "tail outp")
     measure._same_length(time, outn, "tail outn")
     frequency = measure._number(frequency, "tail frequency", positive=True)
-    start = time[-1] - 1.0 / frequency
-    measure._window(time, start, time[-1], "tail")
-    common = measure.time_average(time, (outp + outn) / 2, start, time[-1])
+    stop = time[-1] if stop is None else measure._number(stop, "tail stop")
+    start = stop - 1.0 / frequency
+    measure._window(time, start, stop, "tail")
+    common = measure.time_average(time, (outp + outn) / 2, start, stop)
     amplitude = _projection(time, outp - outn, frequency, start, 256)
     return float(common), float(amplitude)
 
 
-def wake_projection_us(time, outp, outn, enable_time, release_time, frequency, cm_final, amplitude_final,
-                       step=5e-6, amplitude_tolerance=0.05, cm_tolerance=0.010, settled_periods=3, points=256):
-    """Return the wake-up time in us, judged on one-period windows started every step.
+def settled_finals(time, outp, outn, frequency, earlier, amplitude_tolerance=1e-3, cm_tolerance=1e-4):
+    """Return the common mode and tone amplitude over the last period of a settled record.
 
-    Windows start on a grid from the enable time, and only those that start at or
-    after the release of settle are judged. A window passes when the tone's
-    amplitude, projected on sine and cosine, is within amplitude_tolerance of its
-    final value and the common mode stays within cm_tolerance of its final value
-    over the whole window. The wake-up time is the start of the first window from
-    which every later one passes.
+    The same figures over the period that ends earlier seconds before the end
+    must agree within the tolerances, or the record is still moving and fails.
     """
-    time = measure._scale(time, "wake projection time")
-    outp = measure._signal(outp, "wake projection outp")
-    outn = measure._signal(outn, "wake projection outn")
-    measure._same_length(time, outp, "wake projection outp")
-    measure._same_length(time, outn, "wake projection outn")
-    enable_time = measure._number(enable_time, "wake projection enable time")
-    release_time = measure._number(release_time, "wake projection release time")
-    frequency = measure._number(frequency, "wake projection frequency", positive=True)
-    cm_final = measure._number(cm_final, "wake projection cm_final")
-    amplitude_final = measure._number(amplitude_final, "wake projection amplitude_final", positive=True)
-    step = measure._number(step, "wake projection step", positive=True)
+    earlier = measure._number(earlier, "settled earlier", positive=True)
+    common, amplitude = tail_finals(time, outp, outn, frequency)
+    common_before, amplitude_before = tail_finals(time, outp, outn, frequency, time[-1] - earlier)
+    if abs(amplitude - amplitude_before) > amplitude_tolerance * amplitude:
+        raise MeasureError(f"settled record: the amplitude moves from {amplitude_before:.6g} to {amplitude:.6g} "
+                           f"over the last {earlier:g} s")
+    if abs(common - common_before) > cm_tolerance:
+        raise MeasureError(f"settled record: the common mode moves from {common_before:.6g} to {common:.6g} V "
+                           f"over the last {earlier:g} s")
+    return common, amplitude
+
+
+def wake_settling_us(time, outp, outn, enable_time, frequency, cm_final, amplitude_final, step=0.1e-6,
+                     amplitude_tolerance=0.01, cm_tolerance=0.001, settled_periods=2):
+    """Return the wake-up time in us, from enable to the point after which the output stays settled.
+
+    The tone's amplitude is projected on sine and cosine over one-period windows
+    that start every step from the enable time, whether settle is high or not.
+    The amplitude settles at the start after the last window that misses its
+    final value by more than amplitude_tolerance, interpolated between starts,
+    and the common mode where it last comes back within cm_tolerance of its
+    final value. The wake-up time is the later of the two.
+    """
+    time = measure._scale(time, "wake settling time")
+    outp = measure._signal(outp, "wake settling outp")
+    outn = measure._signal(outn, "wake settling outn")
+    measure._same_length(time, outp, "wake settling outp")
+    measure._same_length(time, outn, "wake settling outn")
+    enable_time = measure._number(enable_time, "wake settling enable time")
+    frequency = measure._number(frequency, "wake settling frequency", positive=True)
+    cm_final = measure._number(cm_final, "wake settling cm_final")
+    amplitude_final = measure._number(amplitude_final, "wake settling amplitude_final", positive=True)
+    step = measure._number(step, "wake settling step", positive=True)
+    amplitude_tolerance = measure._number(amplitude_tolerance, "wake settling amplitude tolerance", positive=True)
+    cm_tolerance = measure._number(cm_tolerance, "wake settling cm tolerance", positive=True)
     if not time[0] <= enable_time < time[-1]:
-        raise MeasureError(f"wake projection: enable time {enable_time:g} s is not inside the record")
-    if not enable_time <= release_time < time[-1]:
-        raise MeasureError(f"wake projection: release time {release_time:g} s is not between the enable "
-                           f"time and the end of the record")
+        raise MeasureError(f"wake settling: enable time {enable_time:g} s is not inside the record")
     period = 1.0 / frequency
-    differential = outp - outn
-    common = (outp + outn) / 2
 
-    # place the windows on the grid from the first one after the release
-    # The small allowance keeps a release that falls exactly on the grid from losing its window.
-    first = math.ceil((release_time - enable_time) / step - 1e-9)
-    last = math.floor((time[-1] - enable_time - period) / step + 1e-9)
-    if last < first:
-        raise MeasureError("wake projection: no whole period of record after the release")
-    starts = enable_time + step * np.arange(first, last + 1)
+    # resample on a grid with a whole number of steps per period
+    points = max(1, round(period / step))
+    step = period / points
+    grid = enable_time + step * np.arange(math.floor((time[-1] - enable_time) / step * (1 + 1e-12)) + 1)
+    if grid.size <= points:
+        raise MeasureError("wake settling: less than one period of record after the enable time")
+    differential = np.interp(grid, time, outp - outn)
 
-    # judge every window
-    misses = []
-    for start in starts:
-        amplitude = _projection(time, differential, frequency, start, points)
-        deviation = _window_deviation(time, common, cm_final, start, start + period)
-        misses.append(abs(amplitude - amplitude_final) > amplitude_tolerance * amplitude_final
-                      or deviation > cm_tolerance)
-    if misses[-1]:
-        raise MeasureError("wake projection: the last window still misses the final amplitude or common mode")
-    missed = np.nonzero(misses)[0]
-    wake = starts[missed[-1] + 1] if missed.size else starts[0]
+    # project every window at once from a running integral
+    rotated = differential * np.exp(-2j * np.pi * frequency * (grid - enable_time))
+    integral = np.concatenate([[0.0], np.cumsum((rotated[1:] + rotated[:-1]) / 2) * step])
+    amplitude = 2.0 * np.abs(integral[points:] - integral[:-points]) / period
+    starts = grid[:amplitude.size]
+
+    # find the last miss of each figure
+    amplitude_settled = measure._last_excursion(starts, np.abs(amplitude - amplitude_final),
+                                                amplitude_tolerance * amplitude_final, enable_time,
+                                                "wake settling amplitude")
+    common_settled = measure._last_excursion(time, np.abs((outp + outn) / 2 - cm_final), cm_tolerance,
+                                             enable_time, "wake settling common mode")
+    wake = max(amplitude_settled, common_settled)
 
     # demand a settled tail
     if time[-1] - wake < settled_periods * period * (1 - 1e-9):
-        raise MeasureError(f"wake projection: less than {settled_periods} periods of record after the settling point")
+        raise MeasureError(f"wake settling: less than {settled_periods} periods of record after the settling point")
     return float((wake - enable_time) * 1e6)
 
 

@@ -19,14 +19,22 @@ DECKS = ROOT / "benches" / "model"
 MODEL_SOURCES = ["rtl/gaivo_seq.sv", "model/gaivo_model.sv", "model/gaivo_model_tb.sv"]
 SEQUENCER_FILES = [ROOT / "build" / "rtl" / "gaivo_seq_cosim.so", ROOT / "build" / "rtl" / "gaivo_seq_cosim.spice"]
 
-# stimulus of the wake bench
+# stimulus and tolerances of the wake bench
 ENABLE_TIME = 20e-6
 ENABLE_RISE = 50e-9
 WAKE_TONE = 5e3
 WAKE_VPP = 1e-3
 WAKE_COUNT = 6
 WAKE_STOP = 1.3e-3
+WAKE_AMPLITUDE_TOLERANCE = 0.01
+WAKE_CM_TOLERANCE = 1e-3
+SETTLED_STOP = 5e-3
+SETTLED_SPACING = 1e-3
 ADC_LOAD = 2e-12
+
+# the second wake-up, with the shortest fast-settle, ends once it has settled
+QUICK_COUNT = 0
+QUICK_STOP = 0.6e-3
 
 # tones of the frequency response, and the time the model gets to settle first
 MIDBAND = {1: 200.0, 0: 50.0}
@@ -72,27 +80,30 @@ def environment():
     return values
 
 
-def run_deck(name, folder, env, params=""):
-    """Write a deck from its template in benches/model and run it in folder."""
+def run_deck(name, folder, env, params="", fields=None, label=None):
+    """Write a deck from its template in benches/model and run it in folder under label."""
+    label = label or name
     text = (DECKS / f"{name}.sp").read_text()
     text = (text.replace("@HEADER@", env["SIGNOFF_HEADER"]).replace("@NETLIST@", env["SIGNOFF_NETLIST"])
             .replace("@ROOT@", str(ROOT)).replace("@PARAMS@", params))
+    for field, setting in (fields or {}).items():
+        text = text.replace(f"@{field}@", setting)
     left = re.search(r"@[A-Z]+@", text)
     if left:
         raise BenchError(f"{name}.sp: placeholder {left.group(0)} is left in the deck")
-    deck = folder / f"{name}.sp"
+    deck = folder / f"{label}.sp"
     deck.write_text(text)
 
-    log(f"ngspice {name}")
-    with open(folder / f"{name}.log", "w") as handle:
+    log(f"ngspice {label}")
+    with open(folder / f"{label}.log", "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    output = (folder / f"{name}.log").read_text(errors="replace")
+    output = (folder / f"{label}.log").read_text(errors="replace")
     if result.returncode != 0:
-        raise BenchError(f"ngspice {name} exited with status {result.returncode}, see {name}.log")
+        raise BenchError(f"ngspice {label} exited with status {result.returncode}, see {label}.log")
     errors = [line.strip() for line in output.splitlines() if NGSPICE_ERROR.search(line)]
     if errors:
-        raise BenchError(f"ngspice {name}: {errors[0][:120]}")
+        raise BenchError(f"ngspice {label}: {errors[0][:120]}")
 
 
 def value(folder, file, name):
@@ -137,7 +148,10 @@ def startup(folder, env, vcm, supply):
             # The OTA's ground lead carries the bottom-tail current, positive into the lead.
             final = measure.time_average(time, core, time[-1] - 50e-6, time[-1])
             timing["tau_bias"] = measure_model.recovery_time(time, core, edge, final)
-            timing["tau_cm"] = measure_model.settling_constant(time, (outp + outn) / 2, edge, vcm, 0.010)
+            # The common mode slews rather than decays, so the constant is fitted at
+            # the tolerance that the wake-up comparison judges.
+            timing["tau_cm"] = measure_model.settling_constant(time, (outp + outn) / 2, edge, vcm,
+                                                               WAKE_CM_TOLERANCE)
             timing["cm_power_down"] = float((outp[0] + outn[0]) / 2)
     return timing
 
@@ -251,41 +265,64 @@ def upper_edge(binary, folder, parameter_file, range_level, midband_db):
     return 10 ** (math.log10(low) + fraction * (math.log10(high) - math.log10(low)))
 
 
-def model_wake(binary, folder, parameter_file, count=WAKE_COUNT):
+def model_wake(binary, folder, parameter_file, count=WAKE_COUNT, stop=WAKE_STOP):
     """Return the model's wake-up, release and ready times in us and its settled amplitude."""
     sample = 500e-9
+
+    # take the final values from a run that has settled for milliseconds
+    # The end of the wake-up record itself could still be moving in a wrong
+    # model, so a 5 ms run is used and its last period must agree with the one
+    # 1 ms before it.
     settled = run_model(binary, folder, f"wake_settled_{count}", parameter_file, 1, count, WAKE_TONE, WAKE_VPP,
-                        5e-3, sample)
-    cm_final, amplitude_final = measure_model.tail_finals(
-        settled["time_s"], settled["voutp"], settled["voutn"], WAKE_TONE)
+                        SETTLED_STOP, sample)
+    cm_final, amplitude_final = measure_model.settled_finals(
+        settled["time_s"], settled["voutp"], settled["voutn"], WAKE_TONE, SETTLED_SPACING)
+
+    # time the wake-up
     trace = run_model(binary, folder, f"wake_model_{count}", parameter_file, 1, count, WAKE_TONE, WAKE_VPP,
-                      WAKE_STOP, sample)
+                      stop, sample)
     time = trace["time_s"]
     release = measure_model.release_time(time, trace["settle"], ENABLE_TIME, 0.5)
-    wake = measure_model.wake_projection_us(time, trace["voutp"], trace["voutn"], ENABLE_TIME, release,
-                                            WAKE_TONE, cm_final, amplitude_final)
+    wake = measure_model.wake_settling_us(time, trace["voutp"], trace["voutn"], ENABLE_TIME, WAKE_TONE,
+                                          cm_final, amplitude_final, amplitude_tolerance=WAKE_AMPLITUDE_TOLERANCE,
+                                          cm_tolerance=WAKE_CM_TOLERANCE)
     ready = measure_model.first_rise(time, trace["ready"], ENABLE_TIME, 0.5)
     return wake, (release - ENABLE_TIME) * 1e6, (ready - ENABLE_TIME) * 1e6, amplitude_final
 
 
 # transistors
 
-def transistor_wake(folder, env, supply):
-    """Return the transistors' wake-up, release and ready times in us and their settled amplitude."""
+def transistor_wake(folder, env, supply, count=WAKE_COUNT, stop=WAKE_STOP, finals=None):
+    """Return the transistors' wake-up, release and ready times in us and their final common mode and amplitude.
+
+    Without finals, the settled copy is placed in the deck and gives them.
+    """
     for path in SEQUENCER_FILES:
         if not path.is_file():
             raise BenchError(f"{path.relative_to(ROOT)} is missing; run make seq-cosim")
-    run_deck("wake_tran", folder, env)
-    cm_final = value(folder, "final.txt", "cm_final")
-    amplitude_final = value(folder, "final.txt", "amplitude_final")
+    fields = {"COUNT": str(count), "STOP": f"{stop * 1e6:.6g}u", "FINALS": "1" if finals is None else "0",
+              "SETTLED": f".include {ROOT}/benches/settled.spice" if finals is None else "* no settled copy"}
+    run_deck("wake_tran", folder, env, fields=fields, label=f"wake_tran_{count}")
+    if finals is None:
+        finals = value(folder, "final.txt", "cm_final"), value(folder, "final.txt", "amplitude_final")
+    cm_final, amplitude_final = finals
+
+    # time the wake-up
     time, (outp, outn, settle, ready) = measure.read_table(
-        folder / "wake.txt", ["v(outp)", "v(outn)", "v(settle)", "v(ready)"])
+        folder / f"wake_{count}.txt", ["v(outp)", "v(outn)", "v(settle)", "v(ready)"])
     edge = ENABLE_TIME + ENABLE_RISE / 2
     release = measure_model.release_time(time, settle, edge, supply / 2)
-    wake = measure_model.wake_projection_us(time, outp, outn, ENABLE_TIME, release, WAKE_TONE,
-                                            cm_final, amplitude_final)
+    wake = measure_model.wake_settling_us(time, outp, outn, ENABLE_TIME, WAKE_TONE, cm_final, amplitude_final,
+                                          amplitude_tolerance=WAKE_AMPLITUDE_TOLERANCE, cm_tolerance=WAKE_CM_TOLERANCE)
     ready_time = measure_model.first_rise(time, ready, edge, supply / 2)
-    return wake, (release - ENABLE_TIME) * 1e6, (ready_time - ENABLE_TIME) * 1e6, amplitude_final
+    return wake, (release - ENABLE_TIME) * 1e6, (ready_time - ENABLE_TIME) * 1e6, finals
+
+
+def relative_error_pct(model, transistors):
+    """Return the model's figure against the transistors' in percent, positive when the model reads high."""
+    if not (math.isfinite(model) and math.isfinite(transistors) and transistors > 0):
+        raise BenchError(f"cannot compare {model:g} with {transistors:g}")
+    return 100 * (model - transistors) / transistors
 
 
 def write_parameters(path, parameters, corner):
@@ -310,8 +347,11 @@ def main():
 
         # run the model
         binary = compile_model(folder)
-        log("wake-up in the model, count 6")
+        log(f"wake-up in the model, count {WAKE_COUNT}")
         wake_model_us, release_model_us, ready_model_us, amplitude_model = model_wake(binary, folder, parameter_file)
+        log(f"wake-up in the model, count {QUICK_COUNT}")
+        quick_model_us, quick_release_model_us, _, _ = model_wake(binary, folder, parameter_file, QUICK_COUNT,
+                                                                  QUICK_STOP)
         log("mid-band gain and upper edges in the model")
         gain_hi = tone_gain_db(binary, folder, parameter_file, 1, MIDBAND[1], "gain_hi")
         gain_lo = tone_gain_db(binary, folder, parameter_file, 0, MIDBAND[0], "gain_lo")
@@ -319,31 +359,56 @@ def main():
         edge_lo = upper_edge(binary, folder, parameter_file, 0, gain_lo)
 
         # run the transistors
-        log("wake-up on the transistors, count 6, sequencer RTL")
-        wake_tran_us, release_tran_us, ready_tran_us, amplitude_tran = transistor_wake(folder, env, supply)
+        log(f"wake-up on the transistors, count {WAKE_COUNT}, sequencer RTL")
+        wake_tran_us, release_tran_us, ready_tran_us, finals = transistor_wake(folder, env, supply)
+        amplitude_tran = finals[1]
+
+        # The settled copy does not depend on the count, so the second run
+        # reuses its final values and leaves it out, which cuts its time to a third.
+        log(f"wake-up on the transistors, count {QUICK_COUNT}, sequencer RTL")
+        quick_tran_us, quick_release_tran_us, _, _ = transistor_wake(folder, env, supply, QUICK_COUNT, QUICK_STOP,
+                                                                     finals)
+
+        # compare the model with the transistors
+        bands = extras["bands"]
+        error_pct = relative_error_pct(wake_model_us, wake_tran_us)
+        quick_error_pct = relative_error_pct(quick_model_us, quick_tran_us)
+        edge_hi_error_pct = relative_error_pct(edge_hi, bands["hi"][2])
+        edge_lo_error_pct = relative_error_pct(edge_lo, bands["lo"][2])
     except (BenchError, MeasureError, OSError) as error:
         sys.exit(f"model: {error}")
 
-    # print the figures
-    error_pct = 100 * (wake_model_us - wake_tran_us) / wake_tran_us
+    # print the wake-up figures
     print(f"wake_us = {wake_model_us:.2f}")
     print(f"wake_tran_us = {wake_tran_us:.2f}")
     print(f"wake_error_pct = {abs(error_pct):.2f}")
     print(f"wake_error_signed_pct = {error_pct:.2f}")
+    print(f"wake_count0_us = {quick_model_us:.2f}")
+    print(f"wake_count0_tran_us = {quick_tran_us:.2f}")
+    print(f"wake_error_count0_pct = {abs(quick_error_pct):.2f}")
+    print(f"wake_error_count0_signed_pct = {quick_error_pct:.2f}")
     print(f"release_us = {release_model_us:.2f}")
     print(f"release_tran_us = {release_tran_us:.2f}")
+    print(f"release_count0_us = {quick_release_model_us:.2f}")
+    print(f"release_count0_tran_us = {quick_release_tran_us:.2f}")
     print(f"ready_us = {ready_model_us:.2f}")
     print(f"ready_tran_us = {ready_tran_us:.2f}")
     print(f"amplitude_5khz_mv = {amplitude_model * 1e3:.4f}")
     print(f"amplitude_5khz_tran_mv = {amplitude_tran * 1e3:.4f}")
+
+    # print the gain and edges beside the transistors'
     print(f"gain_db = {gain_hi:.4f}")
-    print(f"gain_lo_db = {gain_lo:.4f}")
-    print(f"f_upper_hi_khz = {edge_hi / 1e3:.4f}")
-    print(f"f_upper_lo_hz = {edge_lo:.3f}")
-    bands = extras["bands"]
     print(f"tran_gain_db = {bands['hi'][0]:.4f}")
+    print(f"gain_error_db = {gain_hi - bands['hi'][0]:.4f}")
+    print(f"gain_lo_db = {gain_lo:.4f}")
+    print(f"tran_gain_lo_db = {bands['lo'][0]:.4f}")
+    print(f"gain_lo_error_db = {gain_lo - bands['lo'][0]:.4f}")
+    print(f"f_upper_hi_khz = {edge_hi / 1e3:.4f}")
     print(f"tran_f_upper_hi_khz = {bands['hi'][2] / 1e3:.4f}")
+    print(f"f_upper_hi_error_pct = {edge_hi_error_pct:.3f}")
+    print(f"f_upper_lo_hz = {edge_lo:.3f}")
     print(f"tran_f_upper_lo_hz = {bands['lo'][2]:.3f}")
+    print(f"f_upper_lo_error_pct = {edge_lo_error_pct:.3f}")
     print(f"tran_f_lower_hz = {bands['hi'][1]:.4f}")
     print(f"cm_power_down_v = {extras['cm_power_down']:.4f}")
     for name in PARAMETERS:

@@ -5,10 +5,10 @@ model wake: enable from power-down to a settled 5 kHz tone, high range, sequence
 .include @ROOT@/rtl/gaivo_seq.spice
 .include @ROOT@/benches/fixture.spice
 .include @ROOT@/benches/supply.spice
-.param count_value=6
+.param count_value=@COUNT@
 .param enable_time=20u
 .include @ROOT@/benches/sequencer.spice
-.include @ROOT@/benches/settled.spice
+@SETTLED@
 
 * 1 mVpp 5 kHz tone from the enable edge
 vdiff d 0 dc 0 sin(0 0.5m 5k {enable_time})
@@ -28,17 +28,20 @@ Xload outp outn bench_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-echo "wake_tran: settled copy"
-op
-let cm_final = (v(outp_settled) + v(outn_settled)) / 2
-print cm_final > final.txt
-ac lin 1 5k 5k
-let amplitude_final = 0.5m * mag(v(outp_settled) - v(outn_settled))
-print amplitude_final >> final.txt
-echo "wake_tran: enable at 20 us"
+* final values from the settled copy, where it is placed
+if @FINALS@
+  echo "wake_tran: settled copy"
+  op
+  let cm_final = (v(outp_settled) + v(outn_settled)) / 2
+  print cm_final > final.txt
+  ac lin 1 5k 5k
+  let amplitude_final = 0.5m * mag(v(outp_settled) - v(outn_settled))
+  print amplitude_final >> final.txt
+end
+echo "wake_tran: count @COUNT@, enable at 20 us"
 save v(d) v(outp) v(outn) v(settle) v(ready)
-tran 0.5u 1.3m 0 0.5u
+tran 0.5u @STOP@ 0 0.5u
 let vin = v(d)
-wrdata wake.txt vin v(outp) v(outn) v(settle) v(ready)
+wrdata wake_@COUNT@.txt vin v(outp) v(outn) v(settle) v(ready)
 .endc
 .end

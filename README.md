@@ -139,7 +139,9 @@ With `count` = 6, `boost` falls on edge 5 and `settle` on edge 9 in the high ran
 
 The real-number model `model/gaivo_model.sv` covers gain, both upper edges and wake-up, and runs the sequencer RTL unchanged with `ready` on its reset. It integrates the charge balance at the virtual ground and at the output of one half-circuit in 50 ns steps. Its parameters are inputs, given to the runner `model/gaivo_model_tb.sv` as a file of name and value pairs.
 
-The bench `model` derives the parameters at each corner from short block runs of the netlists that the sign-off simulates, runs the model in Icarus Verilog, and runs the transistor wake-up with the sequencer RTL beside it. Both wake-up times come from one measure. The differential output is projected on the 5 kHz tone over one-period windows started every 5 µs from enable, only windows that start at or after the fall of settle are judged, and the wake-up time is the start of the first window from which every window holds the amplitude within 5 % and the common mode within 10 mV of final.
+The bench `model` derives the parameters at each corner from short block runs of the netlists that the sign-off simulates, runs the model in Icarus Verilog, and runs the transistor wake-up with the sequencer RTL beside it, at count 6 and at count 0. Every wake-up time comes from one measure. The differential output is projected on the 5 kHz tone over one-period windows that start every 0.1 µs from enable, whether `settle` is high or not. The wake-up time is the first point after enable from which every window holds the amplitude within 1 % of its final value and the common mode stays within 1 mV of its final value. The windows are fine enough to resolve how the loop settles after the release, so a model whose transconductance or load is wrong reads a different time.
+
+The final values come from a settled reference, because the end of a wake-up record can still be moving in a wrong model. On the transistors they come from the settled copy in the same deck (operating point and 5 kHz AC). The count-0 run ends at 0.6 ms and reuses them, since the settled copy does not depend on the count. In the model they come from the last period of a 5 ms run, which must agree with the period 1 ms before it within 0.1 % and 0.1 mV, or the bench fails.
 
 | parameter | block run |
 |---|---|
@@ -150,6 +152,23 @@ The bench `model` derives the parameters at each corner from short block runs of
 | vcm, vcm_pd | output common mode running and in power-down |
 | t_ready_hi, t_ready_lo | enable to `ready` from power-down, each range |
 | tau_bias, tau_cm | recovery of the core current and of the output common mode after enable |
+
+The transistors' common mode slews after enable rather than decaying, so `tau_cm` is the first-order constant that reaches 1 mV of final when the transistors do, the tolerance of the wake-up measure.
+
+The bench holds the model to the transistors of the same corner on the rows below. The transistors' gain and edges come from the closed-loop AC block run. The figures are from `signoff sim signoff/gaivo.toml model --corner CORNER` at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the core extracted and the capacitor network and settle switches on the schematic.
+
+| row | figure | limit | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
+|---|---|---|---|---|---|
+| model_wake | wake_error_pct, count 6 | ≤ 20 % | 2.97 % (125.03 and 121.42 µs) | 0.56 % (94.95 and 94.42 µs) | 2.81 % (123.62 and 120.24 µs) |
+| model_wake_count0 | wake_error_count0_pct | ≤ 20 % | 9.14 % (57.24 and 62.99 µs) | 14.44 % (54.26 and 63.41 µs) | 3.45 % (60.58 and 62.74 µs) |
+| model_gain_error | gain_error_db, high range | ±0.2 dB | 0.017 dB | 0.018 dB | 0.018 dB |
+| model_gain_lo_error | gain_lo_error_db, low range | ±0.2 dB | −0.009 dB | −0.014 dB | −0.013 dB |
+| model_f_upper_hi_error | f_upper_hi_error_pct | ±5 % | 0.62 % | 1.13 % | 0.36 % |
+| model_f_upper_lo_error | f_upper_lo_error_pct | ±5 % | −1.10 % | −0.85 % | −1.32 % |
+
+The wake-up figure depends on where the release falls on the tone. At ss_0C_1v62 `settle` falls 2.6 µs (transistors) and 4.8 µs (model) after a zero crossing of the tone, so windows that hold the release already pass and both times read about 95 µs, before the release at 102.56 and 104.75 µs.
+
+Runs of the model in Icarus with the tt parameters of that bench run, one parameter scaled at a time and compared with the transistors' tt figures, read as follows. Half `gm_hi` reads 37.6 % at count 6 (`tests/test_model_bench.py` runs this case). `gm_hi` × 4 reads −27.0 % and `cl_hi` / 2 −25.3 %, and both move the high-range edge by more than 90 %. `tau_cm` / 3 reads −19.0 % at count 0 and passes. `r_pseudo` / 10 passes every row, because no row compares the lower edge.
 
 ## Sequencer flow
 
