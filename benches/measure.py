@@ -311,20 +311,24 @@ def _wake_inputs(time, outp, outn, enable_time, cm_final, pp_final, label):
     return time, outp - outn, (outp + outn) / 2, enable_time
 
 
+def _input_cycles(time, vin, enable_time, label):
+    """Return the rising zero crossings of the input after the enable time."""
+    vin = _signal(vin, f"{label} vin")
+    _same_length(time, vin, f"{label} vin")
+
+    # A tone that starts from a flat zero crosses on the segment that holds the enable edge,
+    # so that crossing is clamped to the edge rather than dropped.
+    rising = np.nonzero((vin[:-1] <= 0) & (vin[1:] > 0) & (time[1:] > enable_time))[0]
+    crossings = time[rising] - vin[rising] * (time[rising + 1] - time[rising]) / (vin[rising + 1] - vin[rising])
+    return np.maximum(crossings, enable_time)
+
+
 def wake_time_us(time, vin, outp, outn, enable_time, cm_final, pp_final,
                  pp_tolerance=0.05, cm_tolerance=0.010, settled_cycles=3):
     """Return the wake-up time in us, judged cycle by cycle of the input tone."""
     time, differential, common, enable_time = _wake_inputs(
         time, outp, outn, enable_time, cm_final, pp_final, "wake")
-    vin = _signal(vin, "wake vin")
-    _same_length(time, vin, "wake vin")
-
-    # find the rising zero crossings of the input
-    # A tone that starts from a flat zero crosses on the segment that holds the enable edge,
-    # so that crossing is clamped to the edge rather than dropped.
-    rising = np.nonzero((vin[:-1] <= 0) & (vin[1:] > 0) & (time[1:] > enable_time))[0]
-    crossings = time[rising] - vin[rising] * (time[rising + 1] - time[rising]) / (vin[rising + 1] - vin[rising])
-    crossings = np.maximum(crossings, enable_time)
+    crossings = _input_cycles(time, vin, enable_time, "wake")
     if crossings.size < settled_cycles + 1:
         raise MeasureError(f"wake: {max(crossings.size - 1, 0)} complete input cycles after enable, "
                            f"need at least {settled_cycles}")
@@ -380,6 +384,21 @@ def wake_time_windows_us(time, outp, outn, enable_time, cm_final, pp_final, freq
     if time[-1] - wake < settled_cycles * period:
         raise MeasureError(f"wake windows: less than {settled_cycles} periods of record after the settling point")
     return float((wake - enable_time) * 1e6)
+
+
+def release_cycle_error(time, vin, outp, outn, enable_time, pp_final, release_time):
+    """Return the relative peak-to-peak error of the input cycle that holds the release time."""
+    time, differential, _, enable_time = _wake_inputs(
+        time, outp, outn, enable_time, 0.0, pp_final, "release cycle")
+    crossings = _input_cycles(time, vin, enable_time, "release cycle")
+    release_time = _number(release_time, "release cycle release time")
+
+    # find the complete cycle around the release
+    holding = np.nonzero((crossings[:-1] <= release_time) & (crossings[1:] > release_time))[0]
+    if holding.size == 0:
+        raise MeasureError(f"release cycle: {release_time:g} s lies in no complete input cycle after enable")
+    begin, end = crossings[holding[0]], crossings[holding[0] + 1]
+    return float((_peak_to_peak(time, differential, begin, end) - pp_final) / pp_final)
 
 
 def release_time_us(time, settle, enable_edge, level):

@@ -10,6 +10,7 @@ wake_cm_step: enable to a settled 5 kHz tone with a 100 mV common-mode step duri
 .include benches/supply.spice
 .param count_value=6
 .param enable_time=20u
+.param tone_phase=-1
 .param step_time={enable_time + 60u}
 .include benches/sequencer.spice
 .include benches/settled.spice
@@ -19,7 +20,9 @@ wake_cm_step: enable to a settled 5 kHz tone with a 100 mV common-mode step duri
 vcommon c 0 {vdd/2 + 0.1}
 
 * 1 mVpp 5 kHz tone from the enable edge
-vdiff d 0 dc 0 sin(0 0.5m 5k {enable_time})
+* A negative tone_phase lets the control section place the tone; 0 to 360 fixes
+* its phase in degrees at the enable edge.
+vdiff d 0 dc 0 sin(0 0.5m 5k {enable_time} 0 {tone_phase})
 
 * 100 mV common-mode step 60 us after enable, 50 ns edge
 vstep c_step 0 dc {vdd/2} pulse({vdd/2} {vdd/2 + 0.1} {step_time} 50n 50n 1 2)
@@ -44,7 +47,36 @@ print cm_final > final.txt
 ac lin 1 5k 5k
 let pp_final = 1m * mag(v(outp_settled) - v(outn_settled))
 print pp_final >> final.txt
+let output_phase = 180 / pi * ph(v(outp_settled) - v(outn_settled))
+print output_phase >> final.txt
 save v(d) v(c_step) v(outp) v(outn) v(settle) v(boost) v(ready)
+
+* place the tone at its worst phase
+* The cycle that holds the release of settle misses, and ends the amplitude time up to
+* a period after the release, when the output's first peak of that input cycle falls
+* just before the release. A short run finds the release, and the tone is shifted so
+* that the release comes 20 degrees after that peak. A first-order loop with its edge
+* at 10 to 20 kHz misses by 5 % from 10 to 16 degrees on, and post_wake.py fails the
+* figure when the cycle does not miss.
+let tone = @vdiff[sin]
+let tone_placed = 0
+if tone[5] < 0
+  let probe_stop = tone[3] + 300u
+  tran 0.5u $&probe_stop 0 0.5u
+  let half_supply = @vdd[dc] / 2
+  meas tran probe_release when v(settle)=$&half_supply fall=last
+  let tone = @vdiff[sin]
+  let first_peak = (90 - ac1.output_phase) - 180 * floor((90 - ac1.output_phase) / 180)
+  let turns = (first_peak + 20) / 360 - 5k * (probe_release - tone[3])
+  let tone[5] = 360 * (turns - floor(turns))
+  alter @vdiff[sin] = tone
+  let tone_placed = 1
+  print probe_release >> final.txt
+end
+let tone_phase = tone[5]
+print tone_phase >> final.txt
+print tone_placed >> final.txt
+
 tran 0.5u 1.3m 0 0.5u
 let vin = v(d)
 wrdata wake.txt vin v(outp) v(outn) v(settle) v(ready) v(c_step)

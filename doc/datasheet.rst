@@ -7,9 +7,10 @@ and wearable recorders in SKY130. It amplifies an electrode signal by 20
 1.6 µW at 1.8 V. A stack-2 inverter-stacking OTA lets four input pairs per side
 share one bias current. You select a 10 kHz spike band or a 500 Hz ECG and
 field-potential band with the range pin, and you can power the front end down
-between recording bursts. With count 6 it wakes in 115 µs by the tone's
-fundamental (model bench) and passes the specification's cycle-by-cycle wake-up
-check at the 200 µs cycle.
+between recording bursts. Wake-up in the high range takes at most 300 µs from
+enable until the output common mode is within 10 mV of its final value and each
+cycle's peak-to-peak output for a 1 mVpp, 5 kHz tone is within 5 % of its final
+value.
 
 Block diagram
 -------------
@@ -122,6 +123,38 @@ The plot shows a wake-up with count 6 in the high range at tt_27C_1v80. The
 differential output carries an offset of a few millivolts after the release,
 because settle samples the input at that moment. It decays through the
 pseudo-resistors.
+
+The wake-up time is taken at the worst phase of the tone. The cycles of the tone
+run between the input's rising zero crossings. The cycle that holds the release
+of settle misses its final peak-to-peak by more than 5 % when the output's first
+peak of that cycle comes just before the release, because the output is held
+until then, and wake-up then ends with that cycle, up to one period after the
+release. At other phases the release cycle keeps both output peaks and wake-up
+ends earlier. The wake and wake_cm_step benches therefore place the tone
+themselves. A short transient finds the release, the output's phase at 5 kHz
+comes from an AC analysis of the settled circuit, and the tone's phase at the
+enable edge is set so that the release falls 20° of the tone after that output
+peak. The full transient then runs with that phase. The bench fails its figure
+when the release moves between the two transients or when the cycle that holds
+it stays within 5 %. The 20° keeps clear of the 5 % boundary, which lies 10° to
+16° after the peak for a first-order loop with its edge at 10 to 20 kHz.
+
+The table gives the figures of ``signoff sim signoff/gaivo.toml`` with the
+extracted core and the sequencer RTL, count 6, high range.
+
+============ ========== ============ ============= ==============
+Corner       Release    Tone phase   wake          wake_cm_step
+============ ========== ============ ============= ==============
+tt_27C_1v80  112.54 µs  286.90°      240.61 µs     240.61 µs
+ss_0C_1v62   102.54 µs  305.63°      230.21 µs     230.21 µs
+ff_70C_1v98  112.54 µs  286.76°      240.69 µs     240.69 µs
+============ ========== ============ ============= ==============
+
+``make wake-phases`` checks the placement at tt_27C_1v80 against 36 phases 10°
+apart (``runs/wake_phase.txt``, extracted core). The sweep reads 55.2 to
+244.44 µs, and its worst is at 280°, 6.9° before the placed phase. The placed
+phase reads 240.61 µs, 3.83 µs below that sample, because the 20° keeps it
+further from the boundary.
 
 Setting count and switching range
 ---------------------------------

@@ -398,6 +398,60 @@ def test_wake_windows_garbled():
         measure.wake_time_windows_us(time[:300], outp[:300], outn[:300], ENABLE, CM_FINAL, PP_FINAL, TONE)
 
 
+# cycle that holds the release
+
+def held_record(release_phase, seed=4):
+    # The differential output is held at zero until the release, then follows the input
+    # inverted, with no lag, from its value at the release. The release falls in the cycle
+    # from 300 to 500 us, release_phase degrees after its rising zero crossing.
+    time = jittered_time(ENABLE + 1.5e-3, 1e-6, seed)
+    release = ENABLE + (1 + release_phase / 360) / TONE
+    after = np.clip(time - ENABLE, 0, None)
+    vin = 0.5e-3 * np.sin(2 * np.pi * TONE * after) * (time >= ENABLE)
+    held = 0.5e-3 * math.sin(2 * np.pi * release_phase / 360)
+    differential = np.where(time < release, 0.0, -PP_FINAL / 2 * (vin / 0.5e-3 - held / 0.5e-3))
+    return time, vin, CM_FINAL + differential / 2, CM_FINAL - differential / 2, release
+
+
+@pytest.mark.parametrize("release_phase, expected", [
+    (60, 0.0),
+    (150, (math.cos(math.radians(60)) - 1) / 2),
+    (330, -0.75),
+])
+def test_release_cycle_error_known(release_phase, expected):
+    # A release 60 degrees after the input's peak loses (1 - cos 60) / 2 of the swing. One
+    # 60 degrees after its trough keeps only the last 30 degrees, half the amplitude.
+    time, vin, outp, outn, release = held_record(release_phase)
+    error = measure.release_cycle_error(time, vin, outp, outn, ENABLE, PP_FINAL, release)
+    print(f"release cycle: {error * 100:+.2f} % at {release_phase} deg")
+    assert error == pytest.approx(expected, abs=2e-3)
+
+
+def test_release_cycle_error_takes_the_cycle_of_the_release():
+    # The same record judged at a release one cycle later sees a full cycle.
+    time, vin, outp, outn, release = held_record(150)
+    assert measure.release_cycle_error(time, vin, outp, outn, ENABLE, PP_FINAL, release + 1 / TONE) == \
+        pytest.approx(0.0, abs=2e-3)
+    assert measure.release_cycle_error(time, vin, outp, outn, ENABLE, PP_FINAL, release - 1 / TONE) == \
+        pytest.approx(-1.0, abs=1e-9)
+
+
+def test_release_cycle_error_garbled():
+    time, vin, outp, outn, release = held_record(150)
+    with pytest.raises(MeasureError, match="release cycle outp: holds nan"):
+        measure.release_cycle_error(time, vin, np.where(time > 4e-4, np.nan, outp), outn, ENABLE, PP_FINAL, release)
+    with pytest.raises(MeasureError, match="release cycle vin"):
+        measure.release_cycle_error(time, vin[:-1], outp, outn, ENABLE, PP_FINAL, release)
+    with pytest.raises(MeasureError, match="lies in no complete input cycle"):
+        measure.release_cycle_error(time, vin, outp, outn, ENABLE, PP_FINAL, ENABLE - 10e-6)
+    with pytest.raises(MeasureError, match="lies in no complete input cycle"):
+        measure.release_cycle_error(time, vin, outp, outn, ENABLE, PP_FINAL, time[-1])
+    with pytest.raises(MeasureError, match="release time: not a number"):
+        measure.release_cycle_error(time, vin, outp, outn, ENABLE, PP_FINAL, "late")
+    with pytest.raises(MeasureError, match="pp_final: must be positive"):
+        measure.release_cycle_error(time, vin, outp, outn, ENABLE, -PP_FINAL, release)
+
+
 # release of fast-settle
 
 SETTLE_HIGH = 1.8
@@ -506,6 +560,74 @@ def test_post_wake_fails_without_figures(tmp_path, damage):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "post_wake:" in result.stderr
+
+
+def write_placed_run(folder, release_phase=150, probe_shift=0.0, final_lines=None):
+    time, vin, outp, outn, release = held_record(release_phase)
+    settle = settle_record(time, [ENABLE + 1e-6], [release - SETTLE_EDGE / 2])
+    names = ["time", "vin", "v(outp)", "v(outn)", "v(settle)", "v(ready)"]
+    table = np.column_stack([time, vin, outp, outn, settle, np.full_like(time, SETTLE_HIGH)])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
+    (folder / "wake.txt").write_text("\n".join(lines) + "\n")
+    if final_lines is None:
+        final_lines = [f"tone_phase = {release_phase - 360 * (release - ENABLE) * TONE % 360:.6f}",
+                       "tone_placed = 1", f"probe_release = {release + probe_shift:.9e}"]
+    (folder / "final.txt").write_text("\n".join([f"cm_final = {CM_FINAL}", f"pp_final = {PP_FINAL}"]
+                                                 + final_lines) + "\n")
+    return release
+
+
+def test_post_wake_placed_phase(tmp_path):
+    # The release cycle (300 to 500 us) misses by 25 %, so wake-up ends at 500 us, 400 us after enable.
+    release = write_placed_run(tmp_path)
+    result = run_post_wake(tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["t_wake_us"]) == pytest.approx(400, abs=0.05)
+    assert float(figures["t_release_us"]) == pytest.approx((release - ENABLE_EDGE) * 1e6, abs=1e-3)
+    assert float(figures["release_cycle_pct"]) == pytest.approx(-25, abs=0.2)
+    assert float(figures["tone_phase_deg"]) == pytest.approx(0, abs=1e-3)
+
+
+def test_post_wake_fixed_phase_skips_the_placement_checks(tmp_path):
+    # A release before the input's peak keeps the whole swing, which a fixed phase may do.
+    write_placed_run(tmp_path, release_phase=60, final_lines=["tone_phase = 0", "tone_placed = 0"])
+    result = run_post_wake(tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert "release_cycle_pct" not in figures
+    assert float(figures["t_wake_us"]) == pytest.approx(200, abs=0.05)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("passing_cycle", "placed phase is not the worst"),
+    ("probe_early", "placed for another release"),
+    ("probe_late", "placed for another release"),
+    ("no_probe", "probe_release"),
+    ("no_placed", "tone_placed"),
+    ("placed_garbled", "tone_placed is 2"),
+    ("phase_garbled", "tone_phase"),
+])
+def test_post_wake_placed_phase_fails(tmp_path, damage, message):
+    phase_line = "tone_phase = 0"
+    if damage == "passing_cycle":
+        write_placed_run(tmp_path, release_phase=60)
+    elif damage == "probe_early":
+        write_placed_run(tmp_path, probe_shift=-10e-6)
+    elif damage == "probe_late":
+        write_placed_run(tmp_path, probe_shift=10e-6)
+    elif damage == "no_probe":
+        write_placed_run(tmp_path, final_lines=[phase_line, "tone_placed = 1"])
+    elif damage == "no_placed":
+        write_placed_run(tmp_path, final_lines=[phase_line])
+    elif damage == "placed_garbled":
+        write_placed_run(tmp_path, final_lines=[phase_line, "tone_placed = 2", "probe_release = 4e-4"])
+    else:
+        write_placed_run(tmp_path, final_lines=["tone_phase = east", "tone_placed = 0"])
+    result = run_post_wake(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
 
 
 # Tian loop gain

@@ -100,6 +100,7 @@ Each target installs the Python packages it uses and builds the sequencer librar
 | `make extract` | extracts the drawn blocks, then runs ac_hi, noise_hi and wake at typical with the extracted core |
 | `make layout-plots` | redraws the layout plots in `doc/` from the GDS |
 | `make crossings` | runs the short benches at ten crossing corners and writes `runs/crossings.txt` |
+| `make wake-phases` | runs the wake bench at tt_27C_1v80 with the tone at 36 phases 10° apart and at the phase that the bench places, and writes `runs/wake_phase.txt` |
 | `make model` | runs the model bench at typical and prints the model's and the transistors' wake-up times |
 | `make records` | records the model's frequency response in both ranges and its wake-up against count 0 to 15 to `runs/` |
 | `make seq` | the sequencer's self-checking bench around the model and its Icarus reset test |
