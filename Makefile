@@ -77,7 +77,6 @@ corners: deps build
 # recorded runs
 runs: deps build
 	$(PYTHON) runs/record.py range_change
-	$(PYTHON) runs/record.py wake_count0
 	$(PYTHON) runs/record.py psrr
 	$(PYTHON) runs/record.py supply_step_quiet
 	$(PYTHON) runs/record.py thd_lo

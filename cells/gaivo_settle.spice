@@ -82,7 +82,7 @@ xswitch_g4n_p g4n close_b_m4 vb4 vb4 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 a
 * stack off its bias until the pseudo-resistors catch up, seconds later. A dummy
 * gate for each of these lines, with the gates' own switch and pseudo-resistor
 * but no signal coupling, holds the same level. When a line leaves its dummy by
-* about n UT ln 2 (25 mV at 27 C) either way, ready falls, the sequencer restarts
+* about n UT ln 3 (40 mV at 27 C) either way, ready falls, the sequencer restarts
 * and fast-settle brings the gates to the new levels. The input common mode
 * moves the gates but not the lines or the dummies, so it cannot trip the watch.
 * vb3 follows vref and the reference current, vb4 follows vdd, and vb2 moves with
@@ -102,8 +102,9 @@ xinv_w_n close_w close_b_w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.121
 xwatch_header watch_supply en_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Hold a dummy M3 gate
-* About 1 pF, so the switch's charge at release moves it by a few millivolts.
-xcap_dummy3 dummy3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 2.1 pF like a real gate, so that it follows the line through the pseudo-resistor
+* as slowly as the gates do.
+xcap_dummy3 dummy3 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xpr_dummy3_gate dummy3 mid_dummy3 mid_dummy3 mid_dummy3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpr_dummy3_line vb3 mid_dummy3 mid_dummy3 mid_dummy3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xswitch_dummy3_n dummy3 close_w vb3 vb3 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -111,8 +112,10 @@ xswitch_dummy3_p dummy3 close_b_w vb3 vb3 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0
 
 * Compare vb3 with its dummy
 * An eighth of a reference unit (6.25 nA) splits over two half pairs. Each half
-* drives a 1:2 mirror against the other input, so up3 falls when vb3 carries
-* twice its dummy's current and down3 when the dummy carries twice vb3's.
+* drives a 1:3 mirror against the other input, so up3 falls when vb3 carries
+* three times its dummy's current and down3 when the dummy carries three times
+* vb3's. The lines are still settling by up to 15 mV when the gates are
+* released at ss, and 1:2 left that seed 9 mV inside the window.
 xtail3_1 tail3 vbn tail3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail3_2 tail3_1 vbn tail3_2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail3_3 tail3_2 vbn tail3_3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -128,16 +131,19 @@ xdummy3_down down3 dummy3 tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0
 xload3_up mirror3_up mirror3_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy3_up_1 up3 mirror3_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy3_up_2 up3 mirror3_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy3_up_3 up3 mirror3_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload3_down mirror3_down mirror3_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy3_down_1 down3 mirror3_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy3_down_2 down3 mirror3_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy3_down_3 down3 mirror3_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold the comparator outputs low in power-down
 xoff3_up up3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff3_down down3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Hold a dummy M4 gate
-* About 1 pF, so the switch's charge at release moves it by a few millivolts.
-xcap_dummy4 dummy4 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 2.1 pF like a real gate, so that it follows the line through the pseudo-resistor
+* as slowly as the gates do.
+xcap_dummy4 dummy4 vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xpr_dummy4_gate dummy4 mid_dummy4 mid_dummy4 mid_dummy4 sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpr_dummy4_line vb4 mid_dummy4 mid_dummy4 mid_dummy4 sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xswitch_dummy4_n dummy4 close_w vb4 vb4 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -145,8 +151,10 @@ xswitch_dummy4_p dummy4 close_b_w vb4 vb4 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0
 
 * Compare vb4 with its dummy
 * An eighth of a reference unit (6.25 nA) splits over two half pairs. Each half
-* drives a 1:2 mirror against the other input, so up4 falls when vb4 carries
-* twice its dummy's current and down4 when the dummy carries twice vb4's.
+* drives a 1:3 mirror against the other input, so up4 falls when vb4 carries
+* three times its dummy's current and down4 when the dummy carries three times
+* vb4's. The lines are still settling by up to 15 mV when the gates are
+* released at ss, and 1:2 left that seed 9 mV inside the window.
 xtail4_1 tail4 vbn tail4_1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail4_2 tail4_1 vbn tail4_2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail4_3 tail4_2 vbn tail4_3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -162,27 +170,33 @@ xdummy4_down down4 dummy4 tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0
 xload4_up mirror4_up mirror4_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy4_up_1 up4 mirror4_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy4_up_2 up4 mirror4_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy4_up_3 up4 mirror4_up watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload4_down mirror4_down mirror4_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy4_down_1 down4 mirror4_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcopy4_down_2 down4 mirror4_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy4_down_3 down4 mirror4_down watch_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * hold the comparator outputs low in power-down
 xoff4_up up4 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoff4_down down4 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Turn a trip into a rail-to-rail level
+* A tripped comparator output only falls to its tail, about vb4 - Vgs, which at
+* ff lies above half the supply. Each output therefore drives a pfet onto one
+* trip node, pulled down by a reference unit, so any trip pulls it up.
+xtrip_up3 trip up3 watch_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrip_down3 trip down3 watch_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrip_up4 trip up4 watch_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrip_down4 trip down4 watch_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrip_sink trip vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrip_off trip en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrip_inv_n trip_b trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrip_inv_p trip_b trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Gate ready with the watch
-* A low comparator output sits at its tail, not at vss, so the NAND draws some
-* current while the watch trips. That lasts only until fast-settle closes the
-* dummy switches.
-xnand_ready_bias_n ready_b ready_bias nand_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_ready_bias_p ready_b ready_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_up3_n nand_1 up3 nand_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_up3_p ready_b up3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_down3_n nand_2 down3 nand_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_down3_p ready_b down3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_up4_n nand_3 up4 nand_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_up4_p ready_b up4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_down4_n nand_4 down4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnand_down4_p ready_b down4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_nand_bias_n ready_b ready_bias nand_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_nand_trip_n nand_mid trip_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_nand_bias_p ready_b ready_bias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready_nand_trip_p ready_b trip_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xready_n ready ready_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xready_p ready ready_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -88,6 +88,11 @@ module seq_bench;
         return in_range ? n : 16 * n;
     endfunction
 
+    // Steps settle lasts, at least four so that boost can lead it
+    function automatic int settle_steps(input logic in_range, input int n);
+        return steps(in_range, n < 4 ? 4 : n);
+    endfunction
+
     // Edge on which boost falls, counted from the first active edge
     function automatic int boost_offset(input logic in_range, input int n);
         return n < 4 ? 0 : steps(in_range, n - 4);
@@ -169,7 +174,7 @@ module seq_bench;
         en = 1'b1;
         enable_ns = $realtime;
         wait_ready(what, enable_ns);
-        follow(what, 1'b1, 1'b1, 0, 3 + boost_offset(in_range, n), 3 + steps(in_range, n),
+        follow(what, 1'b1, 1'b1, 0, 3 + boost_offset(in_range, n), 3 + settle_steps(in_range, n),
                stop_edge);
     endtask
 
@@ -193,7 +198,7 @@ module seq_bench;
         #700;
         range = to_range;
         follow(what, settle_before, boost_before, 3,
-               4 + boost_offset(to_range, n), 4 + steps(to_range, n), stop_edge);
+               4 + boost_offset(to_range, n), 4 + settle_steps(to_range, n), stop_edge);
     endtask
 
     // Drop the reference and check the restart
@@ -223,7 +228,7 @@ module seq_bench;
         back_ns = $realtime;
         wait_ready(what, back_ns);
         follow({what, ", after ready returns"}, 1'b1, 1'b1, 0,
-               3 + boost_offset(range, n), 3 + steps(range, n), -1);
+               3 + boost_offset(range, n), 3 + settle_steps(range, n), -1);
     endtask
 
     // Scenarios

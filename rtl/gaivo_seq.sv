@@ -47,12 +47,12 @@ module gaivo_seq (
     // uses >= so that a count lowered during a sequence ends it at once
     // instead of running on until step wraps. boost falls four steps ahead
     // of settle, because the bias lines need that long at their normal current
-    // to settle under the gates' load, and at the first step when count is
-    // shorter than that.
+    // to settle under the gates' load. A count under four therefore holds
+    // settle for four steps, with boost falling on the first.
     always_comb begin
         restart    = tracking && (range_sync != range_last);
         step_end   = range_sync || (prescale == 4'd15);
-        settle_due = (step >= count);
+        settle_due = (step >= count) && (step >= 4'd4);
         boost_due  = settle_due || ({1'b0, step} + 5'd4 >= {1'b0, count});
     end
 

@@ -18,7 +18,8 @@ CONFIG = "signoff/gaivo.toml"
 SCRATCH = "build/crossings/gaivo_crossings.toml"
 REPORT = "runs/crossings.txt"
 WORKERS = 2
-BENCHES = ["ac_hi", "ac_lo", "noise_hi", "power_hi", "powerdown", "loop_hi", "loop_lo", "wake", "startup"]
+BENCHES = ["ac_hi", "ac_lo", "noise_hi", "power_hi", "powerdown", "loop_hi", "loop_lo", "wake", "startup",
+           "watch_window"]
 
 
 def corner(name, process, vdd, temp, passives=None):

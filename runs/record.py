@@ -13,8 +13,6 @@ CORNERS = ["tt_27C_1v80", "ss_0C_1v62", "ff_70C_1v98"]
 RECORDS = {
     "range_change": ("runs/records.toml", "schematic", [(TYPICAL, 0)],
                      "1 kHz gain from 300 us to 1.3 ms after range rises from the low to the high range while enabled"),
-    "wake_count0": ("runs/records.toml", "schematic", [(TYPICAL, 0)],
-                    "wake-up from power-down with count = 0, high range"),
     "supply_step_quiet": ("runs/records.toml", "schematic", [(corner, 0) for corner in CORNERS],
                           "1 kHz gain 1 to 2 ms after a 50 mV supply step down with the reference's gate supply held"
                           " at its starting level, so that the reference current falls with the step"),

@@ -65,7 +65,9 @@ def test_bench_passes_on_the_rtl(tmp_path):
 
 @pytest.mark.parametrize("old, new, signal", [
     # settle one step late
-    ("settle_due = (step >= count);", "settle_due = (step > count);", "settle"),
+    ("settle_due = (step >= count) &&", "settle_due = (step > count) &&", "settle"),
+    # counts under four release settle before boost has led it by four steps
+    ("(step >= 4'd4);", "(step >= 4'd0);", "settle"),
     # boost three steps ahead of settle instead of four
     ("5'd4 >= {1'b0, count}", "5'd3 >= {1'b0, count}", "boost"),
     # low-range step one cycle short

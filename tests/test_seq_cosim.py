@@ -142,42 +142,43 @@ def test_count_6_high_range(edges):
 def test_ready_fall_restarts(edges):
     check(edges, "settle_rise_2", 150.0)
     check(edges, "settle_rise_3", 250.0)
-    check(edges, "settle_rise_5", 600.0)
+    check(edges, "settle_rise_5", 1100.0)
 
 
 def test_count_0(edges):
-    # settle and boost drop on the first edge after the synchronised release
-    check(edges, "settle_fall_2", 205.0)
+    # boost drops on the first edge after the synchronised release, and settle
+    # four steps later, because a count under four holds settle for four steps
     check(edges, "boost_fall_2", 205.0)
+    check(edges, "settle_fall_2", 245.0)
 
 
 def test_count_1(edges):
     # boost falls on the first step because the count is shorter than four
-    check(edges, "settle_fall_3", 315.0)
     check(edges, "boost_fall_3", 305.0)
+    check(edges, "settle_fall_3", 345.0)
 
 
 def test_range_change_restarts(edges):
-    # range falls at 350 us and rises at 1000 us, each seen after two flops
+    # range falls at 350 us and rises at 1850 us, each seen after two flops
     check(edges, "settle_rise_4", 375.0)
-    check(edges, "settle_rise_6", 1025.0)
+    check(edges, "settle_rise_6", 1875.0)
 
-    # count 2 in the high range after the second restart
-    check(edges, "boost_fall_6", 1035.0)
-    check(edges, "settle_fall_6", 1055.0)
+    # count 2 in the high range after the second restart, held for four steps
+    check(edges, "boost_fall_6", 1885.0)
+    check(edges, "settle_fall_6", 1925.0)
 
 
 def test_low_range_step_is_16_cycles(edges):
-    # count 1 after the restart at 375 us: one cycle to start, then one step
-    check(edges, "settle_fall_4", 545.0)
+    # count 1 after the restart at 375 us: one cycle to start, then four steps
+    check(edges, "settle_fall_4", 1025.0)
     check(edges, "boost_fall_4", 385.0)
-    step = (edges["settle_fall_4"] - edges["settle_rise_4"]) / CYCLE_US - 1
+    step = ((edges["settle_fall_4"] - edges["settle_rise_4"]) / CYCLE_US - 1) / 4
     print(f"one low-range step lasts {step:.2f} cycles")
     assert abs(step - 16) < 0.1
 
-    # count 2 from ready at 630 us: boost falls on the first step, two ahead
-    check(edges, "boost_fall_5", 655.0)
-    check(edges, "settle_fall_5", 975.0)
+    # count 2 from ready at 1130 us: boost falls on the first step, four ahead
+    check(edges, "boost_fall_5", 1155.0)
+    check(edges, "settle_fall_5", 1795.0)
     lead = (edges["settle_fall_5"] - edges["boost_fall_5"]) / CYCLE_US
     print(f"boost leads settle by {lead:.2f} cycles in the low range")
-    assert abs(lead - 32) < 0.1
+    assert abs(lead - 64) < 0.1

@@ -12,16 +12,16 @@ rclk clk_src clk 10k
 
 * ready, low between segments
 vready ready_src 0 pwl(0 0 20u 0 20.05u {vdd} 150u {vdd} 150.05u 0 180u 0 180.05u {vdd}
-+ 250u {vdd} 250.05u 0 280u 0 280.05u {vdd} 600u {vdd} 600.05u 0 630u 0 630.05u {vdd})
++ 250u {vdd} 250.05u 0 280u 0 280.05u {vdd} 1100u {vdd} 1100.05u 0 1130u 0 1130.05u {vdd})
 rready ready_src ready 10k
 
-* range, high to low at 350 us and back at 1000 us
-vrange range_src 0 pwl(0 {vdd} 350u {vdd} 350.05u 0 1000u 0 1000.05u {vdd})
+* range, high to low at 350 us and back at 1850 us
+vrange range_src 0 pwl(0 {vdd} 350u {vdd} 350.05u 0 1850u 0 1850.05u {vdd})
 rrange range_src range 10k
 
 * count, changed only while ready is low: 6, 0, 1, then 2
-vcount0 count0_src 0 pwl(0 0 260u 0 260.05u {vdd} 610u {vdd} 610.05u 0)
-vcount1 count1_src 0 pwl(0 {vdd} 160u {vdd} 160.05u 0 610u 0 610.05u {vdd})
+vcount0 count0_src 0 pwl(0 0 260u 0 260.05u {vdd} 1110u {vdd} 1110.05u 0)
+vcount1 count1_src 0 pwl(0 {vdd} 160u {vdd} 160.05u 0 1110u 0 1110.05u {vdd})
 vcount2 count2_src 0 pwl(0 {vdd} 160u {vdd} 160.05u 0)
 vcount3 count3_src 0 0
 rcount0 count0_src count0 10k
@@ -41,7 +41,7 @@ cboost boost 0 20f
 .control
 set num_threads=1
 save v(settle) v(boost)
-tran 20n 1100u
+tran 20n 1950u
 
 * report falls
 meas tran settle_fall_1 when v(settle)=$&half fall=1

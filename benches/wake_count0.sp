@@ -1,45 +1,0 @@
-wake_count0: wake-up with a fast-settle count of 0, high range
-.include cells/gaivo_ota.spice
-.include cells/gaivo_bias.spice
-.include cells/gaivo_cmfb.spice
-.include cells/gaivo_capnet.spice
-.include cells/gaivo_settle.spice
-.include cells/gaivo_top.spice
-.include rtl/gaivo_seq.spice
-.include benches/fixture.spice
-.include benches/supply.spice
-.param count_value=0
-.param enable_time=20u
-.include benches/sequencer.spice
-.include benches/settled.spice
-
-* 1 mVpp 5 kHz tone from the enable edge
-vdiff d 0 dc 0 sin(0 0.5m 5k {enable_time})
-vcommon c 0 {vdd/2}
-Xelectrodes d c inp inn bench_electrodes
-
-* logic pins through 10 kOhm
-ven en_src 0 pulse(0 {vdd} {enable_time} 50n 50n 1 2)
-Ren en_src en 10k
-vrange range_src 0 {vdd}
-Rrange range_src range 10k
-
-Xdut vdd 0 inp inn outp outn ibias en range settle boost ready vddl outp outn vcmc vcmc vrep vrep gaivo_top
-Xload outp outn bench_load
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-op
-let cm_final = (v(outp_settled) + v(outn_settled)) / 2
-print cm_final > final.txt
-ac lin 1 5k 5k
-let pp_final = 1m * mag(v(outp_settled) - v(outn_settled))
-print pp_final >> final.txt
-save v(d) v(outp) v(outn) v(settle) v(boost) v(ready)
-tran 0.5u 1.3m 0 0.5u
-let vin = v(d)
-wrdata wake.txt vin v(outp) v(outn) v(settle) v(ready)
-.endc
-.end
