@@ -368,13 +368,13 @@ still left the 1 kHz gain at 24.86 dB 1 ms after the ramp (supply_ramp, tt,
 extracted core). The gates keep the line levels of the last release on their
 capacitors while vb4 follows vdd and vb3 follows vref, and the pseudo-resistors
 take seconds to bring them back. gaivo_settle now holds a dummy M3 gate and a
-dummy M4 gate, each with the gates' own switch and pseudo-resistor but no
-signal coupling, and compares vb3 and vb4 with them. When a line leaves its
-dummy by about 29 mV at tt (21 to 25 mV at ss and 31 to 44 mV at ff over 20
-seeds, watch_window), ready falls and the sequencer runs fast-settle again.
-During the ramp this happens every 0.65 ms (15 times), the last release falls
-70 us before the ramp ends, and the gain reads 25.90 dB. A 50 mV step trips the
-watch at tt and ss and not at ff, where the core holds the step anyway.
+dummy M4 gate, each with a real gate's capacitance, switch and pseudo-resistor
+but no signal coupling, and compares vb3 and vb4 with them. When a line leaves
+its dummy by the trip level either way, ready falls and the sequencer runs
+fast-settle again. During the ramp this happens about every 0.93 ms (10
+times), and the gain reads 25.90 dB 1 ms after the ramp. A 50 mV step down
+trips the watch at the three corners. A 50 mV step up moves vb4 by less than
+the trip level, and the core holds its bias without a restart.
 
 The watch also mends the case with a reference that moves with the supply. With
 the reference's gate supply held at its starting level, a 50 mV step down
@@ -385,6 +385,42 @@ that case without the watch. A 180 mV step of that kind at ss cuts the
 reference to under 1 % and reads 20.5 dB. That is a lost reference, not a
 supply step, and no row asks for it.
 
+Trip window of the watch
+------------------------
+
+The first watch tripped at about n UT ln 2 (29 mV at tt) and drove the ready
+gate from the comparator outputs directly. A review of the change found three
+faults. A tripped comparator output falls only to its tail, about vb4 - Vgs,
+which lies above half the supply at ff (0.92 V against 0.99 V in the high range,
+1.24 V in the low range), so the vb4 watch could not pull ready low there. Each
+comparator output now drives a pfet onto one trip node that a reference unit
+pulls down, and that node gates ready. The dummies were 1.1 pF against about
+2.2 pF on a real gate, so they followed a slow drift twice as fast as the gates.
+They are now 2.1 pF. The window was measured from an operating point, where the
+dummies sat at the lines. It is now measured at ready, from a release of
+settle with boost falling four steps ahead, as the sequencer drives them
+(watch_window, watch_window_lo). Measured that way the lines are still moving
+by up to about 15 mV at the release at ss, and with the 1:2 mirrors the nearer
+trip level fell to 8.9 mV in one of 20 seeds at ss. The mirrors are now 1:3.
+The nearer trip level is 21.0 mV worst of 20 seeds at ss and 27.9 mV at ff in
+the high range, and 32.4 to 38.9 mV at the three corners in the low range
+(signoff sim, schematic watch on the extracted bias).
+
+Counts under four
+-----------------
+
+With count 0, boost and settle fell on the same clock edge, so the gates were
+released while the lines were still leaving their boosted levels. The review
+found the tone 12.4 dB low for the whole wake-up record at tt, and at ss one of
+four seeds left a gate 25 mV off, just past its trip level, so the watch
+restarted fast-settle every 100 us without end. The sequencer now holds settle
+for at least four steps, so boost leads it by four steps whatever the count.
+The wake-up at count 0 reads 220.2 to 220.7 us at the three corners (own row
+wake_count0, extracted core). Over six seeds at ss settle fell once, 92.5 us
+after enable, in every seed. The wake figure itself cannot be read over seeds,
+because the settled copy in the bench draws its own mismatch, and its common
+mode differed from the running circuit's by up to 12.6 mV.
+
 Watch comparators in power-down
 -------------------------------
 
@@ -392,7 +428,7 @@ The first watch pulled its comparator outputs to vss in power-down. vb4 goes to
 vdd there and turns its input pair on, so each pfet mirror fed an output
 pull-down through the pair and the tail node, and the power-down bench read
 18.6 uA at ff and 70 C. A pfet header now cuts the mirrors' supply in
-power-down, and the bench reads 1.18 nA (powerdown, ff_70C_1v98, extracted
+power-down, and the bench reads 1.22 nA (powerdown, ff_70C_1v98, extracted
 core).
 
 Behavioural source for the bench supply

@@ -62,8 +62,9 @@ First review
      - high
      - ready rises once the M3 replica current lies between 80 % and 150 % of
        its unit, and the sequencer is reset by ready.
-     - startup at every corner (passes) and a wake-up with count 0, recorded in
-       runs/wake_count0.txt (56.2 us at tt, settle falls 42.5 us after en).
+     - startup at every corner (passes). The wake-up with count 0 was first a
+       record (56.2 us at tt). It is now the own row wake_count0 at every
+       corner, after the fix of W1-R1 below. Passes.
    * - R7
      - The pseudo-resistors collapse at ff and 70 C.
      - high
@@ -253,10 +254,140 @@ was being drawn.
      - A 1 ms loss of the reference at ff did not clear ready, and the gain
        fell by 0.5 dB afterwards.
      - medium
-     - None yet. A lost reference needs en to be toggled.
-     - Open.
+     - The gate-bias watch (W1 below) clears ready when the returning lines
+       leave the levels that the gates hold, and fast-settle runs again.
+     - Own row reference_cut_gain at every corner: 25.91 to 25.92 dB. Passes.
    * - B3
      - The deep n-well junctions of the M3 pair are not in the netlists.
      - low
      - None. About 66 pA at ff, 70 C by hand.
      - Open.
+
+Review of the closed specification
+----------------------------------
+
+The landed front end was run from a clean clone and stressed at the three
+corners. The findings mended here are below. W2, W3 and W7 to W9 are not
+mended yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - W1
+     - A 40 mV supply step down with en high left the 1 kHz gain at -0.67 dB
+       at tt, because the gates kept the bias of the old supply and ready
+       stayed latched.
+     - high
+     - Most of the loss came from the bench reference, whose gate supply did
+       not follow vdd, so the step moved the 50 nA by about a factor of four.
+       That supply now follows vdd. The gates still keep the old levels
+       through slower or larger changes, so gaivo_settle watches vb3 and vb4
+       against dummy gates and clears ready when either leaves its dummy, and
+       the sequencer runs fast-settle again.
+     - Own rows supply_step_down_gain and supply_step_up_gain at every corner,
+       reference_cut_gain at every corner, supply_ramp_gain at tt (25.90 dB
+       after a 1.98 to 1.62 V ramp in 10 ms, 24.86 dB without the watch).
+       runs/supply_step_quiet.txt repeats the step with the old reference
+       (25.85 to 25.88 dB). Passes.
+   * - W4
+     - Supply rejection at 1 kHz was 41.3 dB worst of 20 seeds at tt, and the
+       datasheet claimed that a differential ADC rejects the ripple. The
+       sequencer's supply current was never simulated.
+     - medium
+     - The dominant path was the bench reference (above). The datasheet
+       sentence is gone. The sequencer runs as the kit's hd cells, from the
+       flow's netlist, in power_hi, powerdown and seq_ripple.
+     - Own row psrr_hi, 20 seeds at tt: 71.0 dB. Passes. The low range reads
+       47.1 dB worst of 20 seeds and gates nothing (W1-R4).
+   * - W5
+     - The model's wake-up comparison read 0 % for models with gm x4, CL / 2,
+       tau_cm / 3 or r_pseudo / 10.
+     - high
+     - See S5 above. The comparison now resolves the settling after the
+       release, and the model's gain and edges are compared with the
+       transistors at the same corner.
+     - model_wake and the own rows model_wake_count0, model_gain_error,
+       model_gain_lo_error, model_f_upper_hi_error, model_f_upper_lo_error.
+       tau_cm / 3 and r_pseudo / 10 still pass every row. Passes.
+   * - W6
+     - The wake-up row read 55 to 242.5 us at tt depending on the tone's
+       phase at the enable edge.
+     - medium
+     - wake and wake_cm_step place the tone themselves so that the release
+       falls 20 degrees of the tone after an output peak, the case in which
+       the cycle that holds the release misses.
+     - wake, wake_cm_step and wake_count0 at every corner. runs/wake_phase.txt
+       sweeps 36 phases at tt: worst 244.4 us, placed phase 240.6 us. Passes.
+
+Review of the gate-bias watch
+-----------------------------
+
+The watch, the bench reference and the new rows were read against the
+specification, before the final circuit, by a reviewer who had no part in
+them. Figures are from ``signoff sim`` with the core extracted unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - W1-R1
+     - With count 0, boost and settle fell together and the gates were
+       released off their bias: 12.4 dB low for the whole record at tt, and at
+       ss one seed in four restarted fast-settle every 100 us without end
+       (schematic).
+     - high
+     - The sequencer holds settle for at least four steps, so boost always
+       leads it by four.
+     - Own row wake_count0 at every corner: 220.2 to 220.7 us. Over six seeds
+       at ss settle fell once in every seed. Passes.
+   * - W1-R2
+     - The vb4 comparator's tripped output sat above half the supply at ff,
+       so a 50 mV step down at ff left g4 59 mV off vb4 with ready high.
+     - medium
+     - A pfet stage turns each trip into a rail-to-rail level, and the
+       window is judged at ready.
+     - watch_window (high range, 20 seeds at ss and ff) and watch_window_lo
+       (every corner). supply_step_down now restarts at ff as well. Passes.
+   * - W1-R3
+     - In the low range a step is 16 clock cycles, so with count 6 the bias is
+       back 1.03 to 1.66 ms after a supply step, and the watch trips up to
+       67 us late on its 1/16 tail current (schematic).
+     - medium
+     - None. The sequencer cannot tell a watch restart from an enable. With
+       count 5 or less the low-range restart ends within 1 ms of the trip.
+     - No row runs a supply step in the low range. Open.
+   * - W1-R4
+     - The low-range supply rejection is 47.1 dB worst of 20 seeds at tt.
+     - low
+     - None yet.
+     - runs/psrr.txt. No row. Open.
+   * - W1-R5
+     - With the bench reference following vdd exactly, nothing states what the
+       IP needs from a real reference.
+     - low
+     - The datasheet states the reference's supply sensitivity that keeps the
+       60 dB row.
+     - Datasheet, supply rejection. Closed.
+   * - W1-R6
+     - The dummies had half a real gate's capacitance, so they followed a slow
+       drift twice as fast as the gates.
+     - low
+     - The dummies are 2.1 pF.
+     - watch_window. Closed.
+   * - W1-R7
+     - The README's results were stale after the change.
+     - low
+     - The results are taken again from the whole run.
+     - README. Closed.
+
