@@ -80,22 +80,31 @@ schematic, and figures marked "sequencer RTL" run the sequencer through d_cosim.
 
 Supply rejection and distortion are recorded by ``make runs`` in
 ``runs/psrr.txt`` and ``runs/thd_lo.txt`` (extracted core, ``signoff sim``).
-They gate nothing.
+The supply rejection in the high range is also the own row psrr_hi, 20 seeds at
+tt. The testbench reference's input branch follows vdd, as a reference
+generator on the same supply does.
 
-================================= ================================= ============
+================================= ================================= ===============
 Parameter                         Conditions                        Value
-================================= ================================= ============
-PSRR to the differential output   1 kHz, high range, three corners  87.6 to 91.9 dB
-PSRR to the differential output   1 kHz, low range, three corners   76.7 to 80.5 dB
-PSRR to the differential output   1 kHz, 20 seeds at tt, high/low   41.3 / 40.9 dB worst
-Supply to output common mode      1 kHz, high range, tt             0.45 V/V
+================================= ================================= ===============
+PSRR to the differential output   1 kHz, high range, 20 seeds       70.2 dB worst
+                                  at each of the three corners
+PSRR to the differential output   1 kHz, low range, 20 seeds        46.5 dB worst
+                                  at each of the three corners
+Supply to output common mode      1 kHz, high range, tt             0.51 V/V
 Harmonic distortion, 2nd to 5th   5 mVpp, 100 Hz, low range         0.0013 to 0.013 %
-================================= ================================= ============
+================================= ================================= ===============
 
 The output common mode follows VDD/2, so half of a supply ripple appears on both
-outputs. A differential ADC rejects it. The distortion was simulated with
-nominal devices, whose symmetry cancels the even harmonics. It is highest at
-ff_70C_1v98 (0.013 %) and 0.0015 % at tt.
+outputs. Mismatch turns part of it into differential output inside the front
+end, which the table gives. The reference current also reaches the output
+through mismatch. With a reference that moved about 3 % per millivolt of
+supply, the high-range figure fell to 41.3 dB worst of 20 seeds, so the
+reference must move by less than about 0.2 % per millivolt of supply at 1 kHz
+to keep 60 dB. That bound is an estimate from the two 20-seed runs at tt, not a
+simulated figure. The distortion was simulated with nominal devices, whose
+symmetry cancels the even harmonics. It is highest at ff_70C_1v98 (0.013 %) and
+0.0015 % at tt.
 
 .. image:: gain.png
 
