@@ -23,7 +23,8 @@ Block diagram
       gaivo_bias ── vbn vb2 vb3 vb4 vbc5 vbc6 ─►    ▲ vcmc       │
       (reference ÷16, replica, 5T OTA,              │            │
        VDD/2, ready, power-down, boost)    gaivo_cmfb ◄──────────┘
-      gaivo_settle ── shorts each pseudo-resistor while settle is high or en is low
+      gaivo_settle ── shorts each pseudo-resistor while settle is high or en is low,
+                      watches vb3 and vb4 against dummy gates and gates ready
       gaivo_seq (SystemVerilog) ── settle, boost from ready, clk, range, count
 
 The input is split into four capacitors per side, each driving one gate of the

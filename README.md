@@ -11,7 +11,8 @@ The circuit follows "A 1-V 0.25-µW Inverter Stacking Amplifier With 1.07 Noise 
         gaivo_bias ── vbn vb2 vb3 vb4 vbc5 vbc6 ─►    ▲ vcmc       │
         (reference ÷16, replica, 5T OTA,              │            │
          VDD/2, ready, power-down, boost)    gaivo_cmfb ◄──────────┘ (gates only)
-        gaivo_settle ── shorts each pseudo-resistor while settle is high or en is low
+        gaivo_settle ── shorts each pseudo-resistor while settle is high or en is low,
+                        watches vb3 and vb4 against dummy gates and gates ready
         gaivo_seq (SystemVerilog) ── settle, boost; on rail vddl, switched off in power-down
 ```
 
@@ -95,7 +96,7 @@ Each target installs the Python packages it uses and builds the sequencer librar
 | `make typ` | ac_hi, ac_lo, noise_hi and power_hi at tt_27C_1v80 |
 | `make wake` | power-down, then enable in the high range, with the sequencer RTL |
 | `make corners` | every testbench at every corner, then the 20-seed CMRR run |
-| `make runs` | records the gain 300 µs after a range change, a wake-up with count 0, the supply rejection and the distortion to `runs/` |
+| `make runs` | records the gain 300 µs after a range change, the supply rejection, a supply step with the reference's gate supply held, and the distortion to `runs/` |
 | `make layout` | builds the GDS of the drawn blocks from their Magic scripts in `layout/` |
 | `make extract` | extracts the drawn blocks, then runs ac_hi, noise_hi and wake at typical with the extracted core |
 | `make layout-plots` | redraws the layout plots in `doc/` from the GDS |
@@ -120,21 +121,36 @@ Each target installs the Python packages it uses and builds the sequencer librar
 | en | input | 1 runs, 0 powers down |
 | range | input | 1 selects the 10 kHz band, 0 the 500 Hz band |
 | clk | input | 100 kHz sequencer clock |
-| count[3:0] | input | fast-settle length in clock steps after `ready`; in the low range a step is 16 cycles |
+| count[3:0] | input | fast-settle length in clock steps after `ready`, at least 4; in the low range a step is 16 cycles |
 
 `gaivo_top` also brings out the loop break pairs (otap and otan against outp and outn, vcmt against vcmc, vrepf against vrep). An instance ties each pair to one net. The sequencer (`rtl/gaivo_seq.sv`, wrapped for d_cosim in `rtl/gaivo_seq.spice`) sits beside `gaivo_top` and runs on its rail vddl.
 
 ## Sequencer timing
 
-The sequencer counts rising edges of `clk` after `ready` rises. Its reset release takes two edges, so the first step is decoded on the third edge. A step lasts one clock cycle in the high range and 16 in the low range. `settle` stays high for `count` steps, and `boost` falls four steps before it, or on the first step when `count` is below 4 (with `settle` when `count` is 0). In the table, edge 1 is the first rising edge after the event, and S is 1 in the high range and 16 in the low range.
+The sequencer counts rising edges of `clk` after `ready` rises. Its reset release takes two edges, so the first step is decoded on the third edge. A step lasts one clock cycle in the high range and 16 in the low range. `settle` stays high for `count` steps, or for four when `count` is below 4, and `boost` falls four steps before it. The bias lines need those four steps at their normal current to settle under the gates' load. In the table, edge 1 is the first rising edge after the event, and S is 1 in the high range and 16 in the low range.
 
 | event | settle | boost |
 |---|---|---|
-| `ready` rises | falls on edge 3 + S·count | falls on edge 3 + S·(count − 4), or on edge 3 when count < 4 |
-| `range` changes | rises on edge 3, falls on edge 4 + S·count | rises on edge 3, falls on edge 4 + S·(count − 4), or on edge 4 when count < 4 |
+| `ready` rises | falls on edge 3 + S·max(count, 4) | falls on edge 3 + S·(count − 4), or on edge 3 when count < 4 |
+| `range` changes | rises on edge 3, falls on edge 4 + S·max(count, 4) | rises on edge 3, falls on edge 4 + S·(count − 4), or on edge 4 when count < 4 |
 | `ready` falls | rises at once, without a clock edge | rises at once, without a clock edge |
 
-With `count` = 6, `boost` falls on edge 5 and `settle` on edge 9 in the high range, and on edges 35 and 99 in the low range. The four-step lead lets the bias lines settle at their normal current under the gates' load before the gates are released. When `ready` returns, the sequence starts again from step 0. `make seq` checks every row of this table around the real-number model (`model/seq_bench.sv`), and runs the Icarus reset test (`model/seq_reset.sv`).
+With `count` = 6, `boost` falls on edge 5 and `settle` on edge 9 in the high range, and on edges 35 and 99 in the low range. `ready` falls when the enable or the bias drops, and also when the gate-bias watch in `gaivo_settle` sees vb3 or vb4 leave the level that the gates hold (see Supply changes). When `ready` returns, the sequence starts again from step 0. `make seq` checks every row of this table around the real-number model (`model/seq_bench.sv`), and runs the Icarus reset test (`model/seq_reset.sv`).
+
+## Supply changes
+
+The M2, M3 and M4 gates keep the bias-line levels of the last release on their capacitors, and the pseudo-resistors need seconds to follow a line that moves. A supply or reference change while the front end runs moves vb4 with vdd and vb3 with vref and the reference current, so `gaivo_settle` watches both lines. It holds a dummy M3 gate and a dummy M4 gate, each with a real gate's capacitance, settle switch and pseudo-resistor but no signal coupling, and compares each line with its dummy through a window comparator of 1:3 mirrors. When a line leaves its dummy by the trip level either way, `ready` falls, the sequencer restarts and fast-settle brings the gates to the new levels, about 90 µs later in the high range. The input common mode moves the gates but not the lines or the dummies, so it does not trip the watch.
+
+| case | row | figure | source |
+|---|---|---|---|
+| 50 mV supply step down in 20 µs, gain 1 to 2 ms later | supply_step_down_gain, every corner | see Results | extracted core, RTL sequencer |
+| 50 mV supply step up in 20 µs, gain 1 to 2 ms later | supply_step_up_gain, every corner | see Results | extracted core, RTL sequencer |
+| reference cut for 1 ms, gain 1 to 2 ms after it returns | reference_cut_gain, every corner | see Results | extracted core, RTL sequencer |
+| supply ramp 1.98 to 1.62 V in 10 ms, gain 1 ms after it | supply_ramp_gain, tt | see Results | extracted core, RTL sequencer |
+| nearer trip level of the watch, high range | watch_margin, 20 seeds at ss and ff | see Results | schematic watch, extracted bias |
+| nearer trip level of the watch, low range | watch_margin_lo, every corner | see Results | schematic watch, extracted bias |
+
+Each step runs between the corner's supply and 50 mV toward the middle of the range. The testbench reference's input branch follows vdd, as a reference generator on the same supply would. `runs/supply_step_quiet.txt` repeats the step with that branch held at its starting level, so that the reference current falls by about a factor of four (schematic). In the low range a step of the sequence is 16 clock cycles, so with `count` = 6 the bias is back 1.0 to 1.7 ms after a supply step. No row covers the low range.
 
 ## Model
 
