@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include rtl/rtl.mk
 
-.PHONY: all deps build test typ wake corners runs crossings plots signoff clean layout extract layout-plots seq flow model records datasheet
+.PHONY: all deps build test typ wake corners runs crossings plots signoff clean layout extract layout-plots seq flow seq-cells model records datasheet
 
 all: build
 
@@ -105,6 +105,10 @@ seq:
 # stock OpenROAD flow of the sequencer on sky130hd
 flow:
 	sh flow/run_flow.sh
+
+# sequencer as the kit's cells, from the routed netlist that make flow leaves
+seq-cells:
+	$(PYTHON) flow/seq_cells.py
 
 # crossing corners, outside the sign-off
 crossings: deps build

@@ -7,6 +7,8 @@ power_hi: supply power, high range
 .include cells/gaivo_top.spice
 .include benches/fixture.spice
 .include benches/supply.spice
+.param count_value=6
+.include benches/sequencer_cells.spice
 
 * quiet differential input
 vdiff d 0 0
@@ -23,6 +25,11 @@ Rsettle settle_src settle 10k
 vboost boost_src 0 0
 Rboost boost_src boost 10k
 
+* The sequencer cells run beside the front end, whose settle and boost stay
+* driven low as in the other settled benches, so the window sees the same
+* front end as before and the cells' own current on top. The cells start from
+* an operating point in an arbitrary state and end their sequence within about
+* ten clock cycles. The post script counts any later restart of settle.
 Xdut vdd 0 inp inn outp outn ibias en range settle boost ready vddl outp outn vcmc vcmc vrep vrep gaivo_top
 Xload outp outn bench_load
 .control
@@ -31,6 +38,8 @@ set wr_singlescale
 set wr_vecnames
 tran 2u 1m
 let supply_current = -i(vdd)
-wrdata supply.txt supply_current
+let sequencer_current = i(vsequencer)
+let sequencer_settle = v(sequencer_settle)
+wrdata supply.txt supply_current sequencer_current sequencer_settle
 .endc
 .end

@@ -104,6 +104,7 @@ Each target installs the Python packages it uses and builds the sequencer librar
 | `make records` | records the model's frequency response in both ranges and its wake-up against count 0 to 15 to `runs/` |
 | `make seq` | the sequencer's self-checking bench around the model and its Icarus reset test |
 | `make flow` | runs the sequencer through the stock OpenROAD flow on sky130hd and times it at the slow and fast Liberty corners |
+| `make seq-cells` | regenerates `rtl/gaivo_seq_cells.spice`, the sequencer as sky130_fd_sc_hd cells, from the routed netlist that `make flow` leaves in `build/flow` |
 | `make plots` | redraws the datasheet plots in `doc/` from the whole sign-off run |
 | `make datasheet` | the plots, and the datasheet's table of characteristics from the whole sign-off run |
 | `make signoff` | the whole `signoff run signoff/gaivo.toml` |
@@ -164,6 +165,8 @@ The bench `model` derives the parameters at each corner from short block runs of
 | die | 60 µm × 60 µm |
 
 The figures are those of the flow bench in the whole run above. The flow's GDS is not checked for DRC or LVS, and the front end does not use it.
+
+Where supply current and ripple are judged, the sequencer runs as the kit's cells instead of the RTL. `make seq-cells` turns the routed netlist and SPEF that `make flow` leaves in `build/flow` into `rtl/gaivo_seq_cells.spice`, the subcircuit `gaivo_seq_cells` with the pins of `gaivo_seq_io` and each routed net's capacitance lumped to vss. The routed netlist holds no tap, fill or decap cell. power_hi, powerdown and seq_ripple place these cells on vddl beside the front end, whose settle and boost stay driven by the bench, and print the cells' own current. Their clock in `benches/sequencer_cells.spice` has a time-step breakpoint every nanosecond through the middle of each edge, because ngspice otherwise crosses an edge in one 10 ns step and the flip-flops take wrong states. The other benches keep the RTL through d_cosim. Note that vddl has no decoupling. In `signoff sim` runs on the extracted core, the cells' rail fell to 1.44 V at ss_0C_1v62 and 1.54 V at tt_27C_1v80 and ff_70C_1v98 at the clock edges, and the cells restarted their sequence 6 times in the power_hi window at ff_70C_1v98 (`sequencer_restarts`).
 
 ## Layout of the repository
 
