@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include rtl/rtl.mk
 
-.PHONY: all deps build test typ wake corners runs crossings wake-phases plots signoff clean layout extract layout-plots seq flow model records datasheet
+.PHONY: all deps build test typ wake corners runs crossings wake-phases plots signoff clean layout extract layout-plots seq flow seq-cells model records datasheet
 
 all: build
 
@@ -109,6 +109,10 @@ flow:
 # wake-up against the tone's phase at typical, outside the sign-off
 wake-phases: deps build
 	$(PYTHON) runs/wake_phases.py $(WAKE_PHASES_FLAGS)
+
+# sequencer as the kit's cells, from the routed netlist that make flow leaves
+seq-cells:
+	$(PYTHON) flow/seq_cells.py
 
 # crossing corners, outside the sign-off
 crossings: deps build
