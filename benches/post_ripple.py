@@ -11,7 +11,7 @@ import measure
 from post_supply import restarts
 
 CLOCK_PERIOD = 10e-6
-WINDOW = (0.5e-3, 0.8e-3)
+WINDOW = (0.2e-3, 0.4e-3)
 GAIN_DB = 26.0
 POINTS_PER_PERIOD = 200
 

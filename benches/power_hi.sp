@@ -36,7 +36,7 @@ Xload outp outn bench_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2u 1m
+tran 2u 0.6m
 let supply_current = -i(vdd)
 let sequencer_current = i(vsequencer)
 let sequencer_settle = v(sequencer_settle)

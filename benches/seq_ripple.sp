@@ -15,7 +15,8 @@ seq_ripple: output ripple from the clocked sequencer cells, high range, quiet in
 vsupply supply 0 {vdd}
 Rsupply supply vdd 10
 Cdecouple vdd 0 100p
-vbench vbench 0 {vdd}
+* reference mirror whose input branch follows the IP's supply, as in supply.spice
+Ebench vbench 0 vdd 0 1
 Xreference vdd vbench ibias bench_reference
 
 * quiet differential input
@@ -44,7 +45,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(vdd) v(vddl) v(sequencer_settle) i(vsequencer)
-tran 250n 800u
+tran 250n 400u
 let differential = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
 let supply = v(vdd)

@@ -13,6 +13,16 @@ xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 * about 15 pA at ff and 70 C.
 xheader vddl en_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* Decouple the sequencer rail
+* The cells draw their clock-edge charge faster than the header can deliver it,
+* and without a store the rail fell 180 to 270 mV at each edge and restarted the
+* sequence. Five 20 um by 20 um nfet gates hold about 17 pF, about 30 mV per edge.
+xdecap_1 vss vddl vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdecap_2 vss vddl vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdecap_3 vss vddl vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdecap_4 vss vddl vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xdecap_5 vss vddl vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * Drive the M1 switches
 * close_b is NOR(settle, en_b). Its pull-up stack is cut by en_b, so settle can
 * float at any level in power-down without drawing current.

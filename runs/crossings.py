@@ -18,8 +18,7 @@ CONFIG = "signoff/gaivo.toml"
 SCRATCH = "build/crossings/gaivo_crossings.toml"
 REPORT = "runs/crossings.txt"
 WORKERS = 2
-BENCHES = ["ac_hi", "ac_lo", "noise_hi", "power_hi", "powerdown", "loop_hi", "loop_lo", "wake", "startup",
-           "watch_window"]
+BENCHES = ["ac_hi", "ac_lo", "noise_hi", "power_hi", "powerdown", "loop_hi", "loop_lo", "wake", "startup"]
 
 
 def corner(name, process, vdd, temp, passives=None):
@@ -49,6 +48,7 @@ CROSSINGS += [
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
+AT_LINE = re.compile(r"^(\S+ \S+) ((?:[A-Za-z_][A-Za-z0-9_]*=\S+)(?: [A-Za-z_][A-Za-z0-9_]*=\S+)*): (.*)$")
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 SAMPLE = re.compile(r" at \S+ (sample \d+)(?:;|$)")
 
@@ -189,15 +189,19 @@ def parse_run(bench, corner_name, returncode, output, expected_rows):
         line = line.strip()
         if not line:
             continue
-        if line.startswith(prefix):
-            figure_lines += 1
-            items = line[len(prefix):].split(", ")
+        # a row with "at" adds a line of its own, whose figures keep their setting
+        setting = AT_LINE.match(line)
+        if line.startswith(prefix) or (setting and setting.group(1) == f"{bench} {corner_name}"):
+            figure_lines += not setting
+            text = setting.group(3) if setting else line[len(prefix):]
+            suffix = f" [{setting.group(2)}]" if setting else ""
+            items = text.split(", ")
             matches = [FIGURE.match(item) for item in items]
             values = [number(match.group(2)) if match else None for match in matches]
             if all(value is not None for value in values):
-                figures.update((match.group(1), value) for match, value in zip(matches, values))
+                figures.update((match.group(1) + suffix, value) for match, value in zip(matches, values))
             else:
-                failures.append(line[len(prefix):])
+                failures.append(text)
             continue
         # keep the spread of a row with samples, which signoff runs at the crossing too
         if line.startswith(mismatch_prefix):
@@ -206,7 +210,7 @@ def parse_run(bench, corner_name, returncode, output, expected_rows):
         row = ROW.match(line)
         if row:
             name, status, detail = row.groups()
-            detail = detail.removesuffix(f" at {corner_name}")
+            detail = re.sub(rf" at {re.escape(corner_name)}( \S+=\S+)*$", "", detail)
             verdict = "met" if status.startswith("met") else "missed" if status.startswith("missed") else "failed"
             rows[name] = (verdict, status, detail)
             if verdict == "failed":

@@ -39,6 +39,34 @@ def test_parse_run_fails_on_garbled_or_missing_lines():
     assert any("figure lines" in failure for failure in parse(OUTPUT.split("\n", 1)[1])["failures"])
 
 
+AT_OUTPUT = """wake ss_70C_1v62: t_wake_us=240.5, t_release_us=112.54
+wake ss_70C_1v62 count_value=0.0: t_wake_us=220.25, t_release_us=92.54
+row wake, met on the schematic: 240.5 us (at most 300) at ss_70C_1v62
+row wake_count0, met on the schematic: 220.25 us (at most 300) at ss_70C_1v62 count_value=0.0
+Not a sign-off. Schematic of gaivo_capnet, gaivo_settle; runs in build/x/spec
+"""
+
+
+def test_parse_run_keeps_the_setting_of_a_row_with_at():
+    result = crossings.parse_run("wake", "ss_70C_1v62", 0, AT_OUTPUT, ["wake", "wake_count0"])
+    print(f"parse_run: {result}")
+    assert result["failures"] == []
+    assert result["figures"]["t_wake_us"] == 240.5
+    assert result["figures"]["t_wake_us [count_value=0.0]"] == 220.25
+    assert result["judged"]["wake"][0] == 240.5
+    assert result["judged"]["wake_count0"][0] == 220.25
+    assert result["rows"]["wake_count0"][2].startswith("220.25 us (at most 300)")
+
+    # the setting's line alone is not the bench's own line
+    alone = "\n".join(line for line in AT_OUTPUT.splitlines() if not line.startswith("wake ss_70C_1v62:"))
+    result = crossings.parse_run("wake", "ss_70C_1v62", 0, alone, ["wake", "wake_count0"])
+    assert any("figure lines" in failure for failure in result["failures"])
+
+    # a garbled figure on the setting's line fails
+    garbled = AT_OUTPUT.replace("t_wake_us=220.25", "t_wake_us=22x.25")
+    assert crossings.parse_run("wake", "ss_70C_1v62", 0, garbled, ["wake", "wake_count0"])["failures"]
+
+
 def test_parse_run_fails_on_a_silent_exit():
     quiet = OUTPUT.replace("missed on the schematic", "met on the schematic")
     assert parse(quiet, returncode=1)["failures"]

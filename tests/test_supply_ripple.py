@@ -139,10 +139,10 @@ def run_post(script, arguments, folder):
 
 
 def test_post_supply_power(tmp_path):
-    # 1 uA from the supply, 50 nA of it into the sequencer cells, one restart at 0.7 ms
-    time = np.linspace(0, 1e-3, 1001)
+    # 1 uA from the supply, 50 nA of it into the sequencer cells, one restart at 0.4 ms
+    time = np.linspace(0, 0.6e-3, 601)
     ones = np.ones_like(time)
-    settle = np.where((time > 0.7e-3) & (time < 0.78e-3), 1.8, 0.0)
+    settle = np.where((time > 0.4e-3) & (time < 0.48e-3), 1.8, 0.0)
     write_table(tmp_path / "supply.txt",
                 ["supply_current", "sequencer_current", "sequencer_settle"],
                 [time, 1e-6 * ones, 50e-9 * ones, settle])
@@ -179,7 +179,7 @@ def test_post_ripple_known_answer(tmp_path):
     time = np.linspace(0, 0.8e-3, 80001)
     zeros = np.zeros_like(time)
     differential = 20e-6 * np.sqrt(2) * np.sin(2 * np.pi * time / PERIOD)
-    rail = 1.8 - 0.2 * (np.abs(time - 0.65e-3) < 1e-8)
+    rail = 1.8 - 0.2 * (np.abs(time - 0.35e-3) < 1e-8)
     write_table(tmp_path / "ripple.txt",
                 ["differential", "common", "supply", "sequencer_current", "sequencer_settle", "sequencer_rail"],
                 [time, differential, 0.9 + zeros, 1.8 + 5e-6 * np.cos(2 * np.pi * time / PERIOD),
