@@ -439,3 +439,24 @@ mixed a held level and v(vdd). Its operating point failed gmin stepping, the
 transient started from a wrong state, and the gain read -94.8 dB at tt. A
 linear E source in series with a V source gives the same level, and the
 operating point converges.
+
+Sequencer rail at the clock edges
+---------------------------------
+
+With the sequencer simulated as the kit's hd cells (rtl/gaivo_seq_cells.spice,
+made from the flow's routed netlist), nothing stored charge on vddl, and the
+rail fell 180 to 270 mV through the high-Vt header at each clock edge. In
+power_hi the cells restarted their sequence by themselves once in the window at
+tt and six times at ff. The RTL through d_cosim draws no current, so no earlier
+bench could show it. Five 20 um by 20 um nfet gates now decouple vddl (about
+17 pF), the rail stays within 32 mV of vdd at tt (seq_ripple), and power_hi
+counts no restart at tt.
+
+Clock edges of the cell benches
+-------------------------------
+
+At default tolerances ngspice crossed each 50 ns clock edge in one 10 ns step,
+which its charge tolerance allows for cells this small, and the flip-flops took
+wrong states. The clock of the cell benches (benches/sequencer_cells.spice) has
+a breakpoint every nanosecond through the middle of each edge. This makes
+power_hi and seq_ripple slow, so their records were shortened to 0.6 and 0.4 ms.
