@@ -460,3 +460,9 @@ which its charge tolerance allows for cells this small, and the flip-flops took
 wrong states. The clock of the cell benches (benches/sequencer_cells.spice) has
 a breakpoint every nanosecond through the middle of each edge. This makes
 power_hi and seq_ripple slow, so their records were shortened to 0.6 and 0.4 ms.
+
+One restart of the cells remains in seq_ripple at tt. settle rises on the clock
+edge at 262.5 us while ready, range and the count straps hold steady (a probe of
+that run). Its cause has not been found. The cells' outputs do not drive the
+front end in power_hi or seq_ripple, so no row moves with it, but in the product
+such a restart would run fast-settle again while recording.
