@@ -80,6 +80,7 @@ runs: deps build
 	$(PYTHON) runs/record.py psrr
 	$(PYTHON) runs/record.py supply_step_quiet
 	$(PYTHON) runs/record.py thd_lo
+	$(PYTHON) runs/record.py seq_ripple
 
 # real-number model against the transistors at typical
 model: deps build

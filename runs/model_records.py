@@ -88,7 +88,8 @@ def main():
 
         # wake-up against count
         lines = header(command, parameters,
-                       "wake-up from enable with a 1 mVpp 5 kHz tone, high range, one-period windows every 5 us")
+                       "wake-up from enable with a 1 mVpp 5 kHz tone, high range, one-period windows every 0.1 us,"
+                       " within 1 % of amplitude and 1 mV of common mode")
         lines += wake_against_count(binary, parameters)
         (ROOT / "runs" / "model_wake_count.txt").write_text("\n".join(lines) + "\n")
         log("wrote runs/model_wake_count.txt")

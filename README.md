@@ -18,7 +18,7 @@ The circuit follows "A 1-V 0.25-µW Inverter Stacking Amplifier With 1.07 Noise 
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/gaivo.toml --release` of this tree at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the drawn core (OTA, bias, CMFB) extracted and the capacitor network and settle switches on the schematic. The worst corner is given. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum. The run ended SIGNOFF PASS: all 43 rows and the three planted faults of that configuration passed, and `signoff/pending` is empty.
+The figures below come from one whole `signoff run signoff/gaivo.toml` of commit 73a6b50 at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the drawn core (OTA, bias, CMFB) extracted and the capacitor network, settle switches and gate-bias watch on the schematic. The worst corner is given. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum. All 56 rows of that configuration passed, and the planted faults' results are in the closing section of that run. `signoff/pending` lists only the four-channel array and the stack-3 version, which are not built yet.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
@@ -27,30 +27,33 @@ The figures below come from one whole `signoff run signoff/gaivo.toml --release`
 | input noise, 250 Hz to 10 kHz, high range | ≤ 8 µVrms | 7.32 µVrms | ff_70C_1v98 | extracted core, .noise |
 | upper −3 dB edge, high range | 10 to 20 kHz | 13.67 kHz (11.36 over 20 seeds) | ss_0C_1v62 | extracted core |
 | upper −3 dB edge, low range | 350 to 750 Hz | 511 Hz (471 over 20 seeds at ff) | ss_0C_1v62 | extracted core |
-| supply power, high range | ≤ 4.7 µW at tt | 1.61 µW | tt_27C_1v80 | extracted core |
-| wake-up, high range | ≤ 300 µs | 200 µs (settle falls at 112.5 µs) | every corner | extracted core, RTL sequencer |
-| wake-up with a 100 mV common-mode step | ≤ 300 µs | 200 µs | every corner | extracted core, RTL sequencer |
-| power-down current | ≤ 20 nA at ff, 70 C | 1.13 nA | ff_70C_1v98 | extracted core |
+| supply power, high range | ≤ 4.7 µW at tt | 1.72 µW (sequencer cells 86 nW of it) | tt_27C_1v80 | extracted core, sequencer as hd cells |
+| wake-up, high range, tone at its worst phase | ≤ 300 µs | 240.7 µs (settle falls at 112.5 µs) | ff_70C_1v98 | extracted core, RTL sequencer |
+| wake-up with a 100 mV common-mode step | ≤ 300 µs | 240.7 µs | ff_70C_1v98 | extracted core, RTL sequencer |
+| wake-up with count 0 | ≤ 300 µs | 220.7 µs | ff_70C_1v98 | extracted core, RTL sequencer |
+| power-down current | ≤ 20 nA at ff, 70 C | 1.22 nA | ff_70C_1v98 | extracted core, sequencer as hd cells |
 | gain after wake-up, whole circuit | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core, RTL sequencer |
 | gain at the common-mode peak after a release at its trough | 25 to 27 dB | 25.78 dB | ss_0C_1v62 | extracted core, RTL sequencer |
-| gain at the common-mode trough after a release at its peak | 25 to 27 dB | 25.69 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain at the common-mode trough after a release at its peak | 25 to 27 dB | 25.70 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain 1 to 2 ms after a 50 mV supply step down | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain 1 to 2 ms after a 50 mV supply step up | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain 1 to 2 ms after a 1 ms reference cut | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain 1 ms after a 10 ms ramp from 1.98 to 1.62 V | 25 to 27 dB | 25.90 dB | tt_27C_1v80 | extracted core, RTL sequencer |
+| PSRR at 1 kHz, high range, 20 seeds | ≥ 60 dB | 71.0 dB | tt_27C_1v80 | extracted core, mismatch |
+| gate-bias watch, nearer trip level, 20 seeds | ≥ 10 mV | 17.8 mV (high range), 32.4 mV (low range, nominal) | ss_0C_1v62 | schematic watch, extracted bias |
 | phase margin, signal loop | ≥ 60° | 89.8° | ff_70C_1v98, low range | extracted core |
 | phase margin, common-mode loop | ≥ 45° | 57.6° | ff_70C_1v98, high range | extracted core |
-| phase margin, replica loop, settled and during fast-settle | ≥ 45° | 79.3° | ff_70C_1v98, high range | extracted core |
+| phase margin, replica loop, settled and during fast-settle | ≥ 45° | 76.6° | ff_70C_1v98, high range | extracted core |
 | ready window margin, 20 seeds | ≥ 10 mV | 18.6 mV | ff_70C_1v98 | extracted bias |
-| start-up after a supply ramp | ≤ 300 µs | 117.5 µs | tt_27C_1v80, ff_70C_1v98 | extracted core, RTL sequencer |
-| start-up after the release, low range | ≤ 300 µs | 4.97 µs (settle falls at 1212.5 to 1302.5 µs) | every corner | extracted core, RTL sequencer |
-| NEF, stretch | ≤ 2.5 at tt | 2.45 | tt_27C_1v80 | extracted core |
-| CMRR at 1 kHz, 20 seeds, stretch | ≥ 70 dB | 75.1 dB (median 85.5) | tt_27C_1v80 | extracted core, mismatch |
-| model wake-up against the transistors | ≤ 20 % | 0 % (115 µs and 115 µs at tt) | every corner | model and extracted core |
-| model gain | 25 to 27 dB | 25.95 dB | ss_0C_1v62 | model |
-| model upper edge, high range | 10 to 20 kHz | 13.82 kHz | ss_0C_1v62 | model |
-| model upper edge, low range | 350 to 750 Hz | 507 Hz | ss_0C_1v62 | model |
-| model wake-up | ≤ 300 µs | 115 µs | tt_27C_1v80, ff_70C_1v98 | model |
-| sequencer bench | 0 failures | 0 of 3182 checks | no analog corner | RTL around the model |
-| sequencer reset test | 0 unknown outputs | 0 of 55260 samples | no analog corner | RTL, Icarus |
-| sequencer flow, routing violations | 0 | 0 | | routed sequencer |
-| sequencer flow, setup and hold slack, 5 % derate | ≥ 0 ns | hold 0.161 ns (fast), setup 7996.6 ns (slow) | ss_100C_1v60, ff_n40C_1v95 Liberty | routed sequencer |
+| start-up after a supply ramp | ≤ 300 µs | 137.5 µs | ss_0C_1v62 | extracted core, RTL sequencer |
+| start-up after the release, low range | ≤ 300 µs | 5.01 µs | tt_27C_1v80 | extracted core, RTL sequencer |
+| NEF, stretch | ≤ 2.5 at tt | 2.47 | tt_27C_1v80 | extracted core |
+| CMRR at 1 kHz, 20 seeds, stretch | ≥ 70 dB | 75.2 dB | tt_27C_1v80 | extracted core, mismatch |
+| model wake-up against the transistors, count 6 and count 0 | ≤ 20 % | 2.87 % and 2.20 % | ff_70C_1v98, ss_0C_1v62 | model and extracted core |
+| model gain against the transistors, both ranges | ±0.2 dB | 0.018 dB | ff_70C_1v98 | model and extracted core |
+| model upper edges against the transistors | ±5 % | 1.15 % (high), −1.32 % (low) | ss_0C_1v62, ff_70C_1v98 | model and extracted core |
+| sequencer bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | no analog corner | RTL |
+| sequencer flow, routing violations, setup and hold slack, 5 % derate | 0, ≥ 0 ns | 0, hold 0.159 ns (fast), setup 7996.5 ns (slow) | ss_100C_1v60, ff_n40C_1v95 Liberty | routed sequencer |
 
 The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ota.toml`, `gaivo_bias.toml`, `gaivo_cmfb.toml`), each with its own rows on the block alone.
 
@@ -68,7 +71,7 @@ The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ot
 
 The plots are drawn by `make plots` from that run (extracted core). The differential output settles with an offset of a few millivolts because fast-settle samples the input tone at the moment it releases the gates. The offset decays through the pseudo-resistors.
 
-`make crossings` ran the short benches once at ten crossing corners (`runs/crossings.txt`, extracted core). Every row held at every crossing. The nominal edges ranged from 12.16 to 16.21 kHz and from 442 to 633 Hz, so each keeps at least 10 % from its limits, and the 20-seed rows that signoff runs beside them stayed within 10.41 to 19.29 kHz and 382 to 703 Hz (the worst seed, sample 18 at ss_70C_1v62, keeps 4 % from the 10 kHz limit). The NEF, a stretch row stated at tt, reads up to 2.66 at ff_0C_1v98.
+`make crossings` ran the short benches once at ten crossing corners (`runs/crossings.txt`, extracted core) on the circuit before the gate-bias watch and the four-step floor of `count`, and has not been run again since. On that circuit every row held at every crossing. The nominal edges ranged from 12.16 to 16.21 kHz and from 442 to 633 Hz, so each keeps at least 10 % from its limits, and the 20-seed rows that signoff runs beside them stayed within 10.41 to 19.29 kHz and 382 to 703 Hz (the worst seed, sample 18 at ss_70C_1v62, keeps 4 % from the 10 kHz limit). The NEF, a stretch row stated at tt, reads up to 2.66 at ff_0C_1v98.
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -96,7 +99,7 @@ Each target installs the Python packages it uses and builds the sequencer librar
 | `make typ` | ac_hi, ac_lo, noise_hi and power_hi at tt_27C_1v80 |
 | `make wake` | power-down, then enable in the high range, with the sequencer RTL |
 | `make corners` | every testbench at every corner, then the 20-seed CMRR run |
-| `make runs` | records the gain 300 µs after a range change, the supply rejection, a supply step with the reference's gate supply held, and the distortion to `runs/` |
+| `make runs` | records the gain 300 µs after a range change, the supply rejection, a supply step with the reference's gate supply held, the distortion and the sequencer cells' output ripple to `runs/` |
 | `make layout` | builds the GDS of the drawn blocks from their Magic scripts in `layout/` |
 | `make extract` | extracts the drawn blocks, then runs ac_hi, noise_hi and wake at typical with the extracted core |
 | `make layout-plots` | redraws the layout plots in `doc/` from the GDS |
