@@ -4,7 +4,7 @@ GAIVO biopotential front end
 GAIVO is a capacitively coupled, fully differential front end for implantable
 and wearable recorders in SKY130. It amplifies an electrode signal by 20
 (26 dB) with at most 8 µVrms of input noise over 250 Hz to 10 kHz, and draws
-1.6 µW at 1.8 V. A stack-2 inverter-stacking OTA lets four input pairs per side
+1.7 µW at 1.8 V. A stack-2 inverter-stacking OTA lets four input pairs per side
 share one bias current. You select a 10 kHz spike band or a 500 Hz ECG and
 field-potential band with the range pin, and you can power the front end down
 between recording bursts. Wake-up in the high range takes at most 300 µs from
@@ -48,8 +48,8 @@ ibias      input     50 nA reference current into the IP
 en         input     1 runs, 0 powers down
 range      input     1 selects the 10 kHz band, 0 the 500 Hz band
 clk        input     100 kHz sequencer clock
-count[3:0] input     fast-settle length in steps (a step is 16 cycles in the low range)
-ready      output    the bias has started, releases the sequencer's reset
+count[3:0] input     fast-settle length in steps, at least 4 (a step is 16 cycles in the low range)
+ready      output    the bias has started and vb3 and vb4 sit at the levels the gates hold; releases the sequencer's reset
 ========== ========= ===========================================================
 
 Operating conditions
@@ -172,9 +172,10 @@ Setting count and switching range
 ``count`` is a static strap. Each step is one clock cycle (10 µs) in the high
 range and 16 cycles in the low range. With count 6, settle falls 90 µs after
 ``ready`` in the high range and 990 µs after it in the low range. A count below
-6 shortens the wake-up, but the gates may then carry part of the start-up
-transient into the passband. Count 0 releases the gates two cycles after
-``ready``.
+6 shortens the wake-up, down to four steps: a count below 4 holds settle for
+four steps, because the bias lines need four steps at their normal current
+after boost falls. With count 0 the wake-up reads 220.2 to 220.7 µs at the
+three corners (own row wake_count0, extracted core).
 
 ``range`` may change while the front end runs. The sequencer restarts
 fast-settle on every change, so the output is held for the new count before it

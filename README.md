@@ -176,20 +176,20 @@ The final values come from a settled reference, because the end of a wake-up rec
 
 The transistors' common mode slews after enable rather than decaying, so `tau_cm` is the first-order constant that reaches 1 mV of final when the transistors do, the tolerance of the wake-up measure.
 
-The bench holds the model to the transistors of the same corner on the rows below. The transistors' gain and edges come from the closed-loop AC block run. The figures are from `signoff sim signoff/gaivo.toml model --corner CORNER` at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the core extracted and the capacitor network and settle switches on the schematic.
+The bench holds the model to the transistors of the same corner on the rows below. The transistors' gain and edges come from the closed-loop AC block run. The core is extracted and the capacitor network and settle switches are on the schematic.
 
 | row | figure | limit | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
 |---|---|---|---|---|---|
-| model_wake | wake_error_pct, count 6 | ≤ 20 % | 2.97 % (125.03 and 121.42 µs) | 0.56 % (94.95 and 94.42 µs) | 2.81 % (123.62 and 120.24 µs) |
-| model_wake_count0 | wake_error_count0_pct | ≤ 20 % | 9.14 % (57.24 and 62.99 µs) | 14.44 % (54.26 and 63.41 µs) | 3.45 % (60.58 and 62.74 µs) |
+| model_wake | wake_error_pct, count 6 | ≤ 20 % | 2.62 % (124.55 and 121.36 µs) | 1.08 % (125.23 and 123.89 µs) | 2.87 % (123.56 and 120.11 µs) |
+| model_wake_count0 | wake_error_count0_pct | ≤ 20 % | 1.79 % (92.12 and 90.50 µs) | 2.20 % (93.13 and 91.13 µs) | 1.33 % (91.63 and 90.42 µs) |
 | model_gain_error | gain_error_db, high range | ±0.2 dB | 0.017 dB | 0.018 dB | 0.018 dB |
 | model_gain_lo_error | gain_lo_error_db, low range | ±0.2 dB | −0.009 dB | −0.014 dB | −0.013 dB |
-| model_f_upper_hi_error | f_upper_hi_error_pct | ±5 % | 0.62 % | 1.13 % | 0.36 % |
-| model_f_upper_lo_error | f_upper_lo_error_pct | ±5 % | −1.10 % | −0.85 % | −1.32 % |
+| model_f_upper_hi_error | f_upper_hi_error_pct | ±5 % | 0.63 % | 1.15 % | 0.36 % |
+| model_f_upper_lo_error | f_upper_lo_error_pct | ±5 % | −1.10 % | −0.82 % | −1.32 % |
 
-The wake-up figure depends on where the release falls on the tone. At ss_0C_1v62 `settle` falls 2.6 µs (transistors) and 4.8 µs (model) after a zero crossing of the tone, so windows that hold the release already pass and both times read about 95 µs, before the release at 102.56 and 104.75 µs.
+The figures are from the whole run named under Results (model first, transistors second). settle falls 112.56 µs after enable on the transistors and 114.75 µs in the model at count 6, and four steps after the synchronised release at count 0, because a count under four holds settle for four steps.
 
-Runs of the model in Icarus with the tt parameters of that bench run, one parameter scaled at a time and compared with the transistors' tt figures, read as follows. Half `gm_hi` reads 37.6 % at count 6 (`tests/test_model_bench.py` runs this case). `gm_hi` × 4 reads −27.0 % and `cl_hi` / 2 −25.3 %, and both move the high-range edge by more than 90 %. `tau_cm` / 3 reads −19.0 % at count 0 and passes. `r_pseudo` / 10 passes every row, because no row compares the lower edge.
+Runs of the model in Icarus with the tt parameters of an earlier model bench run, made before the gate-bias watch and the four-step floor of `count` and not repeated since, one parameter scaled at a time and compared with the transistors' tt figures, read as follows. Half `gm_hi` reads 37.6 % at count 6 (`tests/test_model_bench.py` runs this case). `gm_hi` × 4 reads −27.0 % and `cl_hi` / 2 −25.3 %, and both move the high-range edge by more than 90 %. `tau_cm` / 3 reads −19.0 % at count 0 and passes. `r_pseudo` / 10 passes every row, because no row compares the lower edge.
 
 ## Sequencer flow
 
