@@ -12,9 +12,20 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include rtl/rtl.mk
 
-.PHONY: all deps build test typ wake corners runs crossings wake-phases plots signoff clean layout extract layout-plots seq flow seq-cells model records datasheet
+.PHONY: all tools deps build test typ wake corners runs crossings wake-phases plots signoff clean layout lvs extract layout-plots seq flow seq-cells model records datasheet
 
 all: build
+
+# Name what is missing before anything starts, because Magic only says that it
+# stopped early when the PDK is not there.
+tools:
+	@missing=""; \
+	if [ -z "$(PDK_ROOT)" ]; then missing="$$missing PDK_ROOT (not set)"; \
+	elif [ ! -f "$(MAGIC_RC)" ]; then missing="$$missing PDK_ROOT ($(PDK_ROOT) holds no sky130A)"; fi; \
+	for tool in ngspice magic signoff; do \
+		command -v $$tool > /dev/null || missing="$$missing $$tool"; \
+	done; \
+	if [ -n "$$missing" ]; then echo "missing:$$missing"; exit 1; fi
 
 # Python packages that the measurements and tests import
 deps:
@@ -28,14 +39,29 @@ layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 # Magic reads standard input when a script stops early, so it gets /dev/null.
 # The GDS is removed first because Magic then exits 0.
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl | tools
 	@mkdir -p build/gds
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< </dev/null
-	test -s $@
+	@echo "== draw $*, log in build/gds/$*.log"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/gds/$*.log 2>&1; \
+	if [ ! -s $@ ]; then tail -n 20 build/gds/$*.log; echo "magic did not write $@"; exit 1; fi
+
+# LVS of every drawn block, before anything simulates the extracted core
+lvs: layout
+	@mkdir -p build/lvs
+	@for cell in $(LAYOUT_CELLS); do \
+		echo "== lvs $$cell"; \
+		signoff run signoff/$$cell.toml --only lvs --out build/signoff/lvs_$$cell > build/lvs/$$cell.log 2>&1; \
+		status=$$?; \
+		grep -E '^(PASS|FAIL|ERROR) +lvs|^ +fail ' build/lvs/$$cell.log | cut -c 1-400; \
+		if [ $$status -ne 0 ] || ! grep -Eq '^PASS +lvs' build/lvs/$$cell.log; then \
+			echo "lvs of $$cell failed: the schematic and the layout differ, so the extracted core would not be the schematic's (log in build/lvs/$$cell.log)"; \
+			exit 1; \
+		fi; \
+	done
 
 # extracted netlists of the drawn cells, then the core's main benches at typical
-extract: deps build
+extract: deps lvs
 	@for cell in $(LAYOUT_CELLS); do \
 		echo "== extract $$cell"; \
 		signoff extract signoff/$$cell.toml $$cell || exit 1; \
@@ -54,18 +80,18 @@ test: deps build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # typical corner, both ranges
-typ: deps build
+typ: deps lvs
 	@for bench in $(TYP_BENCHES); do \
 		echo "== $$bench at $(TYP)"; \
 		signoff sim $(SIGNOFF_CONFIG) $$bench --corner $(TYP) || exit 1; \
 	done
 
 # wake-up from power-down
-wake: deps build
-	signoff sim $(SIGNOFF_CONFIG) wake --corner $(TYP)
+wake: deps lvs
+	@sh benches/progress.sh wake sim $(SIGNOFF_CONFIG) wake --corner $(TYP)
 
 # every bench at every corner, and the mismatch run
-corners: deps build
+corners: deps lvs
 	@for corner in $(CORNERS); do \
 		for bench in $(CORNER_BENCHES); do \
 			echo "== $$bench at $$corner"; \
@@ -75,7 +101,7 @@ corners: deps build
 	signoff sim $(SIGNOFF_CONFIG) cmrr --corner $(TYP) --samples 20
 
 # recorded runs
-runs: deps build
+runs: deps lvs
 	$(PYTHON) runs/record.py range_change
 	$(PYTHON) runs/record.py psrr
 	$(PYTHON) runs/record.py supply_step_quiet
@@ -83,11 +109,11 @@ runs: deps build
 	$(PYTHON) runs/record.py seq_ripple
 
 # real-number model against the transistors at typical
-model: deps build
-	signoff sim $(SIGNOFF_CONFIG) model --corner $(TYP)
+model: deps lvs
+	@sh benches/progress.sh model sim $(SIGNOFF_CONFIG) model --corner $(TYP)
 
 # model records too long for CI
-records: deps build
+records: deps lvs
 	$(PYTHON) runs/model_records.py $(SIGNOFF_CONFIG)
 
 # sequencer bench around the model, and its reset test
@@ -108,7 +134,7 @@ flow:
 	sh flow/run_flow.sh
 
 # wake-up against the tone's phase at typical, outside the sign-off
-wake-phases: deps build
+wake-phases: deps lvs
 	$(PYTHON) runs/wake_phases.py $(WAKE_PHASES_FLAGS)
 
 # sequencer as the kit's cells, from the routed netlist that make flow leaves
@@ -116,7 +142,7 @@ seq-cells:
 	$(PYTHON) flow/seq_cells.py
 
 # crossing corners, outside the sign-off
-crossings: deps build
+crossings: deps lvs
 	$(PYTHON) runs/crossings.py
 
 # datasheet plots from the whole sign-off run, which make signoff leaves in build/
@@ -129,7 +155,7 @@ datasheet: plots
 	$(PYTHON) doc/characteristics.py
 
 # the whole sign-off
-signoff: deps build
+signoff: deps lvs
 	signoff run $(SIGNOFF_CONFIG)
 
 clean:

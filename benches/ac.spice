@@ -33,7 +33,10 @@ echo "v_top_drain = $&v(xdut.xota.ntp)"
 echo "v_b2 = $&v(vrep)"
 echo "v_b3 = $&v(xdut.vb3)"
 echo "v_b4 = $&v(xdut.vb4)"
+echo "v_ibias = $&v(ibias)"
 ac dec 20 0.01 1meg
 let transfer = v(outp) - v(outn)
-wrdata ac.txt transfer
+let input_current = (v(xelectrodes.sp) - v(inp)) / 10k
+let input_voltage = v(inp)
+wrdata ac.txt transfer input_current input_voltage
 .endc

@@ -227,6 +227,27 @@ def band(frequency, transfer):
     return float(gain_db[peak]), float(10 ** lower), float(10 ** upper)
 
 
+def input_capacitance(frequency, current, voltage, at):
+    """Return the capacitance (F) of an input that draws current at voltage, at one frequency."""
+    frequency = _scale(frequency, "input frequency")
+    current = _signal(current, "input current", complex_ok=True)
+    voltage = _signal(voltage, "input voltage", complex_ok=True)
+    _same_length(frequency, current, "input current")
+    _same_length(frequency, voltage, "input voltage")
+    at = _number(at, "input frequency", positive=True)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"input capacitance: {at:g} Hz is outside the sweep ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    if np.any(voltage == 0):
+        raise MeasureError("input capacitance: zero input voltage")
+
+    # interpolate the admittance's imaginary part in log frequency
+    susceptance = np.imag(current / voltage)
+    value = float(np.interp(np.log10(at), np.log10(frequency), susceptance)) / (2 * math.pi * at)
+    if value <= 0:
+        raise MeasureError(f"input capacitance: the input is not capacitive at {at:g} Hz")
+    return value
+
+
 def tone_amplitude(time, signal, frequency, start, stop, points_per_period=256, others=()):
     """Return the peak amplitude of a tone, fitted over whole periods from start.
 

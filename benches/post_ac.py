@@ -6,6 +6,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 
+# input capacitance is read in the passband of both ranges
+INPUT_FREQUENCY = 100.0
+
 
 def main():
     # pick the range and the run folder
@@ -15,8 +18,10 @@ def main():
 
     # read the differential transfer
     try:
-        frequency, (transfer,) = measure.read_table(folder / "ac.txt", ["transfer"])
+        frequency, (transfer, current, voltage) = measure.read_table(
+            folder / "ac.txt", ["transfer", "input_current", "input_voltage"])
         gain_db, f_lower, f_upper = measure.band(frequency, transfer)
+        input_capacitance = measure.input_capacitance(frequency, current, voltage, INPUT_FREQUENCY)
     except measure.MeasureError as error:
         sys.exit(f"post_ac: {error}")
 
@@ -27,6 +32,7 @@ def main():
     else:
         print(f"f_upper_hz = {f_upper:.3f}")
     print(f"f_lower_hz = {f_lower:.4f}")
+    print(f"c_in_pf = {input_capacitance * 1e12:.4f}")
 
 
 if __name__ == "__main__":

@@ -9,8 +9,27 @@ import measure
 BAND = (250.0, 10e3)
 
 
+def parse(arguments):
+    """Return the band and the run folder from --band LOW HIGH and an optional folder."""
+    band = BAND
+    rest = list(arguments)
+    if "--band" in rest:
+        at = rest.index("--band")
+        try:
+            band = (float(rest[at + 1]), float(rest[at + 2]))
+        except (IndexError, ValueError):
+            raise measure.MeasureError("--band needs two frequencies in Hz") from None
+        if not 0 < band[0] < band[1]:
+            raise measure.MeasureError(f"--band {band[0]:g} {band[1]:g} is not a band")
+        del rest[at:at + 3]
+    return band, measure.run_folder(["post_noise"] + rest, 1)
+
+
 def main():
-    folder = measure.run_folder(sys.argv, 1)
+    try:
+        band, folder = parse(sys.argv[1:])
+    except measure.MeasureError as error:
+        sys.exit(f"post_noise: {error}")
 
     try:
         temperature = measure.corner_value("SIGNOFF_TEMP")
@@ -24,12 +43,12 @@ def main():
         input_density = columns[0]
         flicker_input, thermal_input = measure.flicker_split(input_density, columns[1], columns[2:])
 
-        total = measure.integrate_noise(frequency, input_density, *BAND)
-        flicker = measure.integrate_noise(frequency, flicker_input, *BAND)
-        thermal = measure.integrate_noise(frequency, thermal_input, *BAND)
+        total = measure.integrate_noise(frequency, input_density, *band)
+        flicker = measure.integrate_noise(frequency, flicker_input, *band)
+        thermal = measure.integrate_noise(frequency, thermal_input, *band)
         supply_current = measure.read_value(folder / "supply.txt", "supply_current")
-        nef = measure.noise_efficiency_factor(total, supply_current, temperature, *BAND)
-        with_electrode = measure.with_electrode_noise(total, temperature, *BAND)
+        nef = measure.noise_efficiency_factor(total, supply_current, temperature, *band)
+        with_electrode = measure.with_electrode_noise(total, temperature, *band)
     except measure.MeasureError as error:
         sys.exit(f"post_noise: {error}")
 

@@ -1072,3 +1072,37 @@ def test_post_lines_fails_without_figures(tmp_path, damage):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "post_lines:" in result.stderr
+
+
+# input capacitance
+
+def test_input_capacitance_known():
+    frequency = np.logspace(0, 5, 101)
+    voltage = 0.5 * np.ones(101, dtype=complex)
+    current = 1j * 2 * np.pi * frequency * 2e-12 * voltage + 1e-12
+    assert measure.input_capacitance(frequency, current, voltage, 100.0) == pytest.approx(2e-12, rel=1e-3)
+    assert measure.input_capacitance(frequency, current / 2, voltage, 100.0) == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_input_capacitance_sign():
+    frequency = np.logspace(0, 5, 101)
+    voltage = np.ones(101, dtype=complex)
+    current = -1j * 2 * np.pi * frequency * 2e-12
+    with pytest.raises(measure.MeasureError, match="not capacitive"):
+        measure.input_capacitance(frequency, current, voltage, 100.0)
+
+
+def test_input_capacitance_outside_sweep():
+    frequency = np.logspace(3, 5, 51)
+    voltage = np.ones(51, dtype=complex)
+    current = 1j * 2 * np.pi * frequency * 2e-12
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.input_capacitance(frequency, current, voltage, 100.0)
+
+
+def test_input_capacitance_garbled():
+    frequency = np.logspace(0, 5, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.input_capacitance(frequency, np.ones(50), np.ones(101), 100.0)
+    with pytest.raises(measure.MeasureError, match="zero input voltage"):
+        measure.input_capacitance(frequency, np.ones(101), np.zeros(101), 100.0)

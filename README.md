@@ -116,18 +116,32 @@ Each target installs the Python packages it uses and builds the sequencer librar
 
 ## Pins
 
+The product's pins are those of the front end with its sequencer.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | hold `en` low until vdd is in range |
+| inp, inn | input | AC coupled, DC level within the supply rails | electrode inputs |
+| outp, outn | output | common mode VDD/2, for a 2 pF load each | differential output, inverted: outp − outn = −20 (inp − inn) in the passband |
+| ibias | input | 50 nA into the pin, which sits one diode voltage above vss | reference current; tied to vdd inside the IP in power-down |
+| en | input | CMOS, vss or vdd | 1 runs, 0 powers down |
+| range | input | CMOS, vss or vdd | 1 selects the 10 kHz band, 0 the 500 Hz band |
+| clk | input | CMOS, vss or vdd | 100 kHz sequencer clock |
+| count[3:0] | input | CMOS, vss or vdd | fast-settle length in clock steps after `ready`, at least 4; in the low range a step is 16 cycles |
+
+The analog top level `gaivo_top` carries the pins above except `clk` and `count`, and these extra pins. The sequencer (`rtl/gaivo_seq.sv`, wrapped for d_cosim in `rtl/gaivo_seq.spice`) sits beside `gaivo_top` and joins it on `settle`, `boost`, `ready` and `vddl`.
+
 | pin | direction | function |
 |---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V; hold `en` low until vdd is in range |
-| inp, inn | input | electrode inputs, AC coupled |
-| outp, outn | output | differential output, common mode VDD/2, for a 2 pF load each |
-| ibias | input | 50 nA reference current; tied to vdd inside the IP in power-down |
-| en | input | 1 runs, 0 powers down |
-| range | input | 1 selects the 10 kHz band, 0 the 500 Hz band |
-| clk | input | 100 kHz sequencer clock |
-| count[3:0] | input | fast-settle length in clock steps after `ready`, at least 4; in the low range a step is 16 cycles |
+| settle | input | from the sequencer, 1 shorts every pseudo-resistor |
+| boost | input | from the sequencer, 1 raises the bias lines' current during fast-settle |
+| ready | output | to the sequencer's reset, 1 when the bias is up and the gate-bias watch holds |
+| vddl | output | the sequencer's rail, switched off in power-down |
+| otap, otan | output | OTA outputs, tied to outp and outn; a pair that breaks the signal loop |
+| vcmc, vcmt | inout | CMFB output and the OTA's top-tail gate, tied together; a pair that breaks the common-mode loop |
+| vrep, vb2 | inout | 5T OTA output and the vb2 line, tied together; a pair that breaks the replica loop |
 
-`gaivo_top` also brings out the loop break pairs (otap and otan against outp and outn, vcmt against vcmc, vrepf against vrep). An instance ties each pair to one net. The sequencer (`rtl/gaivo_seq.sv`, wrapped for d_cosim in `rtl/gaivo_seq.spice`) sits beside `gaivo_top` and runs on its rail vddl.
+An instance ties each loop break pair to one net. Only testbenches open them.
 
 ## Sequencer timing
 
