@@ -466,3 +466,93 @@ edge at 262.5 us while ready, range and the count straps hold steady (a probe of
 that run). Its cause has not been found. The cells' outputs do not drive the
 front end in power_hi or seq_ripple, so no row moves with it, but in the product
 such a restart would run fast-settle again while recording.
+
+Diffusion stress in the tail mirrors
+------------------------------------
+
+The first OTA drawing put the ten bottom-tail units in one 12-finger diffusion
+with a dummy finger at each end, and the twenty top-tail units in two such
+rows. Their references are lone units: XMref in the bias block and the CMFB
+load XMd are each one finger in its own 4.58 um diffusion, with 0.29 um
+between the gate and either end (sa = sb = 0.29 um). The kit's models raise
+the threshold of an nfet_01v8 whose diffusion ends close to its gate, and
+change a pfet_01v8_lvt's current with its sa and sb as well, so a copy deep in
+a long diffusion does not carry its reference's current. The extracted
+netlists carry no sa, sb or sd, so no run of the extracted core can see this.
+
+The ota_tail bench now adds device copies of both tails beside the extracted
+cell. Each copy and each reference carries the sa and sb that the layout
+scripts draw, and the copies sit on the cell's own tail and top levels. You
+can apply tests/faults/ota_tail_shared_diffusion.patch to give the copies the
+geometry of the first drawing. The table lists what
+`signoff sim signoff/gaivo_ota.toml ota_tail --corner C` printed with and
+without that patch (extracted OTA, device copies).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C_1v80
+     - ss_0C_1v62
+     - ff_70C_1v98
+   * - Bottom tail over XMref, first drawing
+     - 11.14
+     - 11.02
+     - 11.19
+   * - Bottom tail over XMref, units drawn like XMref
+     - 9.74
+     - 9.54
+     - 9.92
+   * - Top tail over XMd, first drawing
+     - 16.98
+     - 16.53
+     - 17.59
+   * - Top tail over XMd, units drawn like XMd
+     - 19.84
+     - 19.52
+     - 20.31
+
+The copies' drains sit lower than the diode's, which takes 0.8 to 4.6 % off
+the bottom tail in both drawings. Divided by the new drawing's ratio, the first
+drawing's bottom tail reads 11.29 to 11.54 per ten units, the stress effect
+alone. Note that tail_ratio_drawn keeps only 0.5 % of margin at ss_0C_1v62, for
+that reason.
+
+Every tail unit is now drawn as its reference is. Each one is the kit
+generator's single-finger cell in its own diffusion, placed 0.6 um from the
+next as in the bias block and the CMFB, with a dummy unit at each row end and
+a tap ring around the row. The bottom tail is two rows of five and the top tail
+four rows of five. XMd in the CMFB was already drawn this way and is unchanged.
+A KLayout reading of the three GDS files gives 14 nfet diffusions of 4.58 um by
+1 um and 28 pfet diffusions of 4.58 um by 2 um in the OTA, and XMref and XMd
+with the same size, each with one gate and sa = sb = 0.29 um. The rows
+tail_ratio_drawn (9.5 to 10.5) and top_tail_ratio (19 to 21) in
+signoff/gaivo_ota.toml hold the copies to their ratios, and the patch above is
+planted as a fault against each. Note that the bench takes its sa and sb from
+the layout scripts as written, not from the GDS, so you must update it with
+any redraw of a unit.
+
+Row ends of the input pairs
+---------------------------
+
+The M1 rows were ABBA with the drains at the row ends, so each end dummy had
+its gate and both strips on a common-gate node (nbp or nbn). LVS dropped them
+as shorted dummies, so no extracted netlist carried their gate capacitance,
+which in silicon loads those nodes. M2, M3 and M4 were AABBBBAA rows, where one side held both row
+ends and so saw a different diffusion stress from the other.
+
+Every pair row is now AABB, with a source strip at each end and one finger of
+each side at the ends, and the next row is BBAA for a common centroid. M1 keeps
+its two stacked rows of 2.5 um fingers. Its end dummies have their gates and
+outer strips tied to vss, so each is an off device between the tail and vss.
+These four devices are in the schematic (XMdum1 to XMdum4), so LVS matches
+them. M2, M3 and M4 are each two 6-finger diffusions side by side, each with
+two 10 um fingers a side, and their dummies stay on the source. The OTA grew
+from 56.2 um by 92.0 um to 54.4 um by 109.9 um (5981 um2,
+`signoff run signoff/gaivo_ota.toml`).
+
+The extracted front end is unchanged within the figures' last digit. At
+tt_27C_1v80, ac_hi reads 25.938 dB and 14.232 kHz against 25.938 dB and
+14.236 kHz with the first drawing, and noise_hi reads 6.634 uVrms against
+6.638 uVrms (`signoff sim signoff/gaivo.toml ac_hi --corner tt_27C_1v80` and
+the same for noise_hi, extracted OTA, bias and CMFB).

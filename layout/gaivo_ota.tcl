@@ -4,23 +4,23 @@
 set tail_w 1
 set tail_l 4
 set tail_units 10
-set tail_rows 1
+set tail_rows 2
 set m1_w 10
 set m1_l 8
 set m1_fingers 2
 set m1_rows 2
 set m2_w 40
 set m2_l 2
-set m2_fingers 4
-set m2_rows 1
+set m2_fingers 2
+set m2_rows 2
 set m3_w 40
 set m3_l 2
-set m3_fingers 4
-set m3_rows 1
+set m3_fingers 2
+set m3_rows 2
 set m4_w 40
 set m4_l 2
-set m4_fingers 4
-set m4_rows 1
+set m4_fingers 2
+set m4_rows 2
 set m5_w 16
 set m5_l 0.5
 set m5_fingers 4
@@ -30,7 +30,7 @@ set m6_fingers 4
 set top_w 2
 set top_l 4
 set top_units 20
-set top_rows 2
+set top_rows 4
 
 set cell gaivo_ota
 set gds_file build/gds/$cell.gds
@@ -46,6 +46,11 @@ set strap_x 3.0
 set branch_x 7.0
 set rail_clearance 0.6
 set edge_clearance 0.6
+
+# unit rows, spaced as the bias block spaces its reference units in um
+set unit_gap 0.6
+set ring_clearance 0.5
+set well_margin 0.3
 
 # isolated well in um, ring overlaps from nwell.5a
 set deep_margin 1.2
@@ -144,17 +149,20 @@ proc columns {dev nets offsets} {
     set x1 [expr {[column_x $dev 0] - 0.2}]
     set x2 [expr {[column_x $dev $nf] + 0.2}]
     foreach symbol [lsort -unique $nets] {
-        track $x1 $x2 [expr {$cy + [dict get $offsets $symbol]}]
+        if {[dict exists $offsets $symbol]} {
+            track $x1 $x2 [expr {$cy + [dict get $offsets $symbol]}]
+        }
     }
     set k 0
     foreach symbol $nets {
-        via1 [column_x $dev $k] [expr {$cy + [dict get $offsets $symbol]}]
+        if {[dict exists $offsets $symbol]} {
+            via1 [column_x $dev $k] [expr {$cy + [dict get $offsets $symbol]}]
+        }
         incr k
     }
 }
 
-# Short each end dummy's gate to its outer column, both pads, so that LVS
-# drops it
+# Short each end dummy's gate to its outer column, both pads
 proc dummies {dev owners} {
     set last [expr {[llength $owners] - 1}]
     set nf [dict get $dev nf]
@@ -220,35 +228,35 @@ proc strap {net x y} {
     lappend ::straps($net) [list $x $y]
 }
 
-# Input pair row, A fingers on GA and B on GB, one dummy at each end; swap
-# exchanges A and B for the cross-coupled second row
-proc pair_row {name device w l fingers y nets swap} {
-    if {$fingers == 2} {
-        set owners {A B B A}
-        set column_nets {DA S DB S DA}
-    } elseif {$fingers % 4 == 0} {
-        set owners {}
-        set column_nets {S}
-        for {set i 0} {$i < $fingers / 4} {incr i} {
-            foreach drain {A B B A} {
-                lappend owners $drain $drain
-                lappend column_nets D$drain S
-            }
-        }
-    } else {
-        error "$name: $fingers fingers per device cannot be matched"
+# Input pair row AABB, sources at both ends, one dummy at each end; swap
+# exchanges A and B for the cross-coupled second row. A dummy net other than
+# the source (symbol V) gets no track: its outer column is tied to the ring.
+proc pair_row {name device w l fingers x y nets swap} {
+    if {$fingers != 2} {
+        error "$name: only two fingers a side per row are drawn"
     }
+    set owners {A A B B}
+    set column_nets {S DA S DB S}
     if {$swap} {
         set owners [string map {A B B A} $owners]
         set column_nets [string map {DA DB DB DA} $column_nets]
     }
+    set end [expr {[dict get $nets dummy] eq [dict get $nets S] ? "S" : "V"}]
     set owners [list X {*}$owners X]
-    set column_nets [list [lindex $column_nets 0] {*}$column_nets [lindex $column_nets end]]
-    set dev [place $name $device $w $l [llength $owners] 0 $y]
+    set column_nets [list $end {*}$column_nets $end]
+    set dev [place $name $device $w $l [llength $owners] $x $y]
     set cy [dict get $dev cy]
     set offsets [dict create DA $::track_pitch S 0 DB [expr {-$::track_pitch}]]
     columns $dev $column_nets $offsets
     dummies $dev $owners
+    if {$end eq "V"} {
+        foreach k [list 0 [dict get $dev nf]] side {-1 1} {
+            set column [column_x $dev $k]
+            set ring [ring_side $dev $side]
+            rect m1 [expr {min($column, $ring)}] [expr {$cy - 0.115}] \
+                [expr {max($column, $ring)}] [expr {$cy + 0.115}]
+        }
+    }
     exit_gate [dict get $nets GA] $dev [gate_strip $dev $owners A 1 1] 1 -1
     exit_gate [dict get $nets GB] $dev [gate_strip $dev $owners B -1 1] -1 1
     foreach symbol {S DA DB} {
@@ -261,35 +269,170 @@ proc pair_row {name device w l fingers y nets swap} {
     return $dev
 }
 
-# Rows of one pair, each row swapped against the one below
-proc pair_bank {name device w_total l fingers rows y nets} {
+# Rows of one pair, each row swapped against the one before, stacked or side
+# by side. Rows side by side share their tracks across the gap.
+proc pair_bank {name device w_total l fingers rows y nets {across 0}} {
     set w [expr {double($w_total) / ($fingers * $rows)}]
+    set x 0
+    if {$across} {
+        set probe [place ${name}_probe $device $w $l [expr {2 * $fingers + 2}] 0 -300]
+        set pitch [expr {2 * [dict get $probe right] + $::row_gap}]
+        select cell ${name}_probe
+        delete
+        set x [expr {-($rows - 1) * $pitch / 2.0}]
+    }
     set devs {}
     for {set r 0} {$r < $rows} {incr r} {
-        set dev [pair_row ${name}_$r $device $w $l $fingers $y $nets [expr {$r % 2}]]
+        set dev [pair_row ${name}_$r $device $w $l $fingers $x $y $nets [expr {$r % 2}]]
         lappend devs $dev
-        set y [expr {[dict get $dev top] + $::row_gap}]
+        if {$across} {
+            set x [expr {$x + $pitch}]
+        } else {
+            set y [expr {[dict get $dev top] + $::row_gap}]
+        }
+    }
+    if {$across} {
+        set first [lindex $devs 0]
+        set last [lindex $devs end]
+        set x1 [expr {[column_x $first 0] - 0.2}]
+        set x2 [expr {[column_x $last [dict get $last nf]] + 0.2}]
+        set cy [dict get $first cy]
+        foreach offset [list $::track_pitch 0 -$::track_pitch] {
+            track $x1 $x2 [expr {$cy + $offset}]
+        }
     }
     return $devs
 }
 
-# Unit array on one gate, sources on the ring's net, one dummy at each end
-proc unit_row {name device w l units y gate source drain side toward} {
-    set owners [list X {*}[lrepeat $units U] X]
-    set column_nets {}
-    for {set k 0} {$k <= $units} {incr k} {
-        lappend column_nets [expr {$k % 2 ? "D" : "S"}]
+# Measure a single-finger unit once. Offsets are from its lower left corner;
+# the m1 strips are the contacts grown by 0.06, the gate pad by 0.03.
+proc measure_unit {device w l} {
+    set key [list $device $w $l]
+    if {[info exists ::unit_shapes($key)]} {
+        return $::unit_shapes($key)
     }
-    set column_nets [list S {*}$column_nets [lindex $column_nets end]]
-    set dev [place $name $device $w $l [llength $owners] 0 $y]
+    box values -200um -200um -200um -200um
+    magic::gencell sky130::$device xprobe w $w l $l nf 1 m 1 guard 0 topc 1 botc 0
+    load [instance list celldef xprobe]
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    box values -100um -100um 100um 100um
+    select area [expr {[string match *pfet* $device] ? "pdc" : "ndc"}]
+    lassign [select bbox] cx1 cy1 cx2 cy2
+    select clear
+    select area pc
+    lassign [select bbox] px1 py1 px2 py2
+    select clear
+    load $::cell
+    select cell xprobe
+    delete
+    set shape [dict create width [expr {$x1 - $x0}] height [expr {$y1 - $y0}] \
+        left [expr {$cx1 + 0.085 - $x0}] right [expr {$cx2 - 0.085 - $x0}] \
+        diff_bottom [expr {$cy1 - 0.06 - $y0}] diff_top [expr {$cy2 + 0.06 - $y0}] \
+        pad_left [expr {$px1 - 0.03 - $x0}] pad_right [expr {$px2 + 0.03 - $x0}] \
+        pad_bottom [expr {$py1 - 0.03 - $y0}] pad_top [expr {$py2 + 0.03 - $y0}]]
+    set ::unit_shapes($key) $shape
+    return $shape
+}
+
+# Tap ring on its center line. Metal only on the sides, so that gate wires
+# can leave over the top and bottom.
+proc tap_ring {diff contact x1 y1 x2 y2} {
+    set c 0.085
+    set end 0.5
+    foreach {ax ay bx by} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        rect $diff [expr {$ax - $c}] [expr {$ay - $c}] [expr {$bx + $c}] [expr {$by + $c}]
+        rect li [expr {$ax - $c}] [expr {$ay - $c}] [expr {$bx + $c}] [expr {$by + $c}]
+    }
+    rect $contact [expr {$x1 + $end}] [expr {$y1 - $c}] [expr {$x2 - $end}] [expr {$y1 + $c}]
+    rect $contact [expr {$x1 + $end}] [expr {$y2 - $c}] [expr {$x2 - $end}] [expr {$y2 + $c}]
+    foreach x [list $x1 $x2] {
+        rect $contact [expr {$x - $c}] [expr {$y1 + $end}] [expr {$x + $c}] [expr {$y2 - $end}]
+        rect mcon [expr {$x - $c}] [expr {$y1 + $end}] [expr {$x + $c}] [expr {$y2 - $end}]
+        rect m1 [expr {$x - 0.115}] [expr {$y1 - 0.115}] [expr {$x + 0.115}] [expr {$y2 + 0.115}]
+    }
+}
+
+# Row of single-finger units, each in its own diffusion like the reference
+# unit in the bias block, with a dummy unit at each end and a tap ring around
+proc unit_row {name device w l units y gate source drain toward} {
+    set shape [measure_unit $device $w $l]
+    set pfet [string match *pfet* $device]
+    set count [expr {$units + 2}]
+    set width [dict get $shape width]
+    set row_w [expr {$count * $width + ($count - 1) * $::unit_gap}]
+    set margin [expr {$::ring_clearance + 0.085 + ($pfet ? $::well_margin : 0)}]
+    set unit_y [expr {$y + $margin}]
+
+    # Place the units
+    set xs {}
+    set x [expr {-$row_w / 2.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        box values 0 0 0 0
+        magic::gencell sky130::$device ${name}_$k w $w l $l nf 1 m 1 guard 0 topc 1 botc 0
+        cellname rename [instance list celldef ${name}_$k] ${::cell}_${name}_$k
+        select cell ${name}_$k
+        move to [grid $x]um [grid $unit_y]um
+        select clear
+        lappend xs [grid $x]
+        set x [expr {$x + $width + $::unit_gap}]
+    }
+
+    # Draw the ring, and the n-well over it for a pfet row
+    set ring_x [expr {$row_w / 2.0 + $::ring_clearance}]
+    set ring_y1 [expr {$unit_y - $::ring_clearance}]
+    set ring_y2 [expr {$unit_y + [dict get $shape height] + $::ring_clearance}]
+    if {$pfet} {
+        tap_ring nsd nsc -$ring_x $ring_y1 $ring_x $ring_y2
+        set outside [expr {0.085 + $::well_margin}]
+        rect nwell [expr {-$ring_x - $outside}] [expr {$ring_y1 - $outside}] \
+            [expr {$ring_x + $outside}] [expr {$ring_y2 + $outside}]
+    } else {
+        tap_ring psd psc -$ring_x $ring_y1 $ring_x $ring_y2
+    }
+    set outside [expr {0.085 + ($pfet ? $::well_margin : 0)}]
+    set cy [expr {$unit_y + ([dict get $shape diff_bottom] + [dict get $shape diff_top]) / 2.0}]
+    set dev [dict create cx 0 cy $cy ring_x $ring_x \
+        bottom [expr {$ring_y1 - $outside}] top [expr {$ring_y2 + $outside}] \
+        left [expr {-$ring_x - $outside}] right [expr {$ring_x + $outside}]]
+
+    # Put drains on the upper track, sources and dummies on the lower one
     set offset [expr {min($::track_pitch / 2, $w / 2.0 - 0.25)}]
-    set offsets [dict create D $offset S [expr {-$offset}]]
-    columns $dev $column_nets $offsets
-    dummies $dev $owners
-    exit_gate $gate $dev [gate_strip $dev $owners U $side 0] $side $toward
-    set cy [dict get $dev cy]
-    tie_ring $dev $source $source [expr {$cy - $offset}]
-    strap $drain 0 [expr {$cy + $offset}]
+    set drain_y [expr {$cy + $offset}]
+    set source_y [expr {$cy - $offset}]
+    set last [expr {$count - 1}]
+    set first_drain [expr {[lindex $xs 1] + [dict get $shape left]}]
+    set last_drain [expr {[lindex $xs end-1] + [dict get $shape left]}]
+    track [expr {$first_drain - 0.2}] [expr {$last_drain + 0.2}] $drain_y
+    for {set k 0} {$k < $count} {incr k} {
+        set left [expr {[lindex $xs $k] + [dict get $shape left]}]
+        set right [expr {[lindex $xs $k] + [dict get $shape right]}]
+        via1 $right $source_y
+        if {$k == 0 || $k == $last} {
+            via1 $left $source_y
+        } else {
+            via1 $left $drain_y
+        }
+    }
+    tie_ring $dev $source $source $source_y
+    strap $drain 0 $drain_y
+
+    # Short each dummy's gate pad to its outer strip
+    set pad_y1 [expr {$unit_y + [dict get $shape pad_bottom]}]
+    set pad_y2 [expr {$unit_y + [dict get $shape pad_top]}]
+    set strip_top [expr {$unit_y + [dict get $shape diff_top] - 0.1}]
+    set x [lindex $xs 0]
+    rect m1 [expr {$x + [dict get $shape left] - 0.115}] $strip_top \
+        [expr {$x + [dict get $shape pad_left] + 0.1}] $pad_y2
+    set x [lindex $xs end]
+    rect m1 [expr {$x + [dict get $shape pad_right] - 0.1}] $strip_top \
+        [expr {$x + [dict get $shape right] + 0.115}] $pad_y2
+
+    # Join the unit gates and take them out
+    set strip [list [expr {[lindex $xs 1] + [dict get $shape pad_left]}] $pad_y1 \
+        [expr {[lindex $xs end-1] + [dict get $shape pad_right]}] $pad_y2]
+    rect m1 {*}$strip
+    exit_gate $gate $dev $strip 1 $toward
     return $dev
 }
 
@@ -416,14 +559,15 @@ set bottom_devs {}
 set per_row [expr {$tail_units / $tail_rows}]
 for {set r 0} {$r < $tail_rows} {incr r} {
     set dev [unit_row tail_$r sky130_fd_pr__nfet_01v8 $tail_w $tail_l $per_row $y \
-        vbtn vss tail 1 -1]
+        vbtn vss tail -1]
     lappend bottom_devs $dev
     set y [expr {[dict get $dev top] + $row_gap}]
 }
 
-# M1 pair on the tail, two cross-coupled rows
+# M1 pair on the tail, two cross-coupled rows. Its end dummies are off devices
+# on vss, listed in the schematic, so that no signal node carries their gates.
 set m1_devs [pair_bank m1 sky130_fd_pr__nfet_01v8 $m1_w $m1_l $m1_fingers $m1_rows $y \
-    {GA g1p GB g1n S tail DA nbp DB nbn ring vss}]
+    {GA g1p GB g1n S tail DA nbp DB nbn ring vss dummy vss}]
 set y [expr {[dict get [lindex $m1_devs end] top] + $row_gap}]
 
 # M5 branches side by side
@@ -433,12 +577,12 @@ set y [expr {[dict get $m5p_dev top] + $row_gap}]
 
 # M2 pair in the vmid well
 set m2_devs [pair_bank m2 sky130_fd_pr__pfet_01v8_lvt $m2_w $m2_l $m2_fingers $m2_rows $y \
-    {GA g2p GB g2n S vmid DA nbp DB nbn ring vmid}]
+    {GA g2p GB g2n S vmid DA nbp DB nbn ring vmid dummy vmid} 1]
 set y [expr {[dict get [lindex $m2_devs end] top] + $deep_space + $deep_margin}]
 
 # M3 pair on a vmid body, in a p-well isolated by a deep n-well on vdd
 set m3_devs [pair_bank m3 sky130_fd_pr__nfet_01v8_lvt $m3_w $m3_l $m3_fingers $m3_rows $y \
-    {GA g3p GB g3n S vmid DA ntp DB ntn ring vmid}]
+    {GA g3p GB g3n S vmid DA ntp DB ntn ring vmid dummy vmid} 1]
 set m3_well [isolated_well $m3_devs vdd [dict get [lindex $m3_devs 0] cy]]
 set y [expr {[dict get $m3_well deep_top] + $deep_space}]
 
@@ -449,7 +593,7 @@ set y [expr {[dict get $m6p_dev top] + $row_gap}]
 
 # M4 pair in the well on top
 set m4_devs [pair_bank m4 sky130_fd_pr__pfet_01v8_lvt $m4_w $m4_l $m4_fingers $m4_rows $y \
-    {GA g4p GB g4n S top DA ntp DB ntn ring top}]
+    {GA g4p GB g4n S top DA ntp DB ntn ring top dummy top} 1]
 set y [expr {[dict get [lindex $m4_devs end] top] + $row_gap}]
 
 # Top tail, vdd well
@@ -457,7 +601,7 @@ set top_devs {}
 set per_row [expr {$top_units / $top_rows}]
 for {set r 0} {$r < $top_rows} {incr r} {
     set dev [unit_row top_$r sky130_fd_pr__pfet_01v8_lvt $top_w $top_l $per_row $y \
-        vcmc vdd top -1 1]
+        vcmc vdd top 1]
     lappend top_devs $dev
     set y [expr {[dict get $dev top] + $row_gap}]
 }
@@ -479,9 +623,9 @@ foreach tie $rail_ties {
     strap $net $rail $y
 }
 
-# Outputs run beside the pairs, clear of their gates and drains
+# Outputs run beside the pairs and branches, clear of their gates and drains
 set pair_width 0
-foreach dev [list {*}$m2_devs {*}$m3_devs $m3_well {*}$m4_devs] {
+foreach dev [list {*}$m2_devs {*}$m3_devs $m3_well {*}$m4_devs $m5p_dev $m5n_dev $m6p_dev $m6n_dev] {
     set pair_width [expr {max($pair_width, -[dict get $dev left], [dict get $dev right])}]
 }
 set output_x [expr {$pair_width + $rail_clearance}]

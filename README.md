@@ -55,11 +55,11 @@ The figures below come from one whole `signoff run signoff/gaivo.toml` of commit
 | sequencer bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | no analog corner | RTL |
 | sequencer flow, routing violations, setup and hold slack, 5 % derate | 0, ≥ 0 ns | 0, hold 0.159 ns (fast), setup 7996.5 ns (slow) | ss_100C_1v60, ff_n40C_1v95 Liberty | routed sequencer |
 
-The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ota.toml`, `gaivo_bias.toml`, `gaivo_cmfb.toml`), each with its own rows on the block alone.
+The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ota.toml`, `gaivo_bias.toml`, `gaivo_cmfb.toml`), each with its own rows on the block alone. The areas are the `area_um2` figures of those block runs.
 
 | block | area | own row |
 |---|---|---|
-| gaivo_ota | 56.2 µm × 92.0 µm (5168 µm²) | bottom-tail mirror ratio, 9.5 to 10.5 |
+| gaivo_ota | 54.4 µm × 109.9 µm (5981 µm²) | bottom-tail mirror ratio, 9.5 to 10.5, on the extracted cell and with the drawn diffusion geometry; top-tail ratio against the CMFB load with the drawn geometry, 19 to 21 |
 | gaivo_bias | 146.9 µm × 203.5 µm (29886 µm²) | replica mid node against vref, ±10 mV; boosted bias lines against their settled values, ≤ 20 mV |
 | gaivo_cmfb | 35.7 µm × 22.2 µm (792 µm²) | common-mode detector offset at full swing, ±5 mV |
 
