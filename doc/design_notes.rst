@@ -546,13 +546,17 @@ each side at the ends, and the next row is BBAA for a common centroid. M1 keeps
 its two stacked rows of 2.5 um fingers. Its end dummies have their gates and
 outer strips tied to vss, so each is an off device between the tail and vss.
 These four devices are in the schematic (XMdum1 to XMdum4), so LVS matches
-them. M2, M3 and M4 are each two 6-finger diffusions side by side, each with
+them. Together they leak 8.4 pA from the tail at ff and 70 C against the tail's
+500 nA (an ngspice operating point of the four devices alone, kit models at ff,
+drains at the ac_hi tail level of 0.416 V). M2, M3 and M4 are each two 6-finger diffusions side by side, each with
 two 10 um fingers a side, and their dummies stay on the source. The OTA grew
 from 56.2 um by 92.0 um to 54.4 um by 109.9 um (5981 um2,
 `signoff run signoff/gaivo_ota.toml`).
 
-The extracted front end is unchanged within the figures' last digit. At
-tt_27C_1v80, ac_hi reads 25.938 dB and 14.232 kHz against 25.938 dB and
-14.236 kHz with the first drawing, and noise_hi reads 6.634 uVrms against
-6.638 uVrms (`signoff sim signoff/gaivo.toml ac_hi --corner tt_27C_1v80` and
-the same for noise_hi, extracted OTA, bias and CMFB).
+The redraw leaves the extracted front end almost unchanged. At tt_27C_1v80,
+ac_hi reads 25.938 dB and 14.232 kHz against 25.938 dB and 14.236 kHz with the
+first drawing, and noise_hi reads 6.634 uVrms against 6.638 uVrms
+(`signoff sim signoff/gaivo.toml ac_hi --corner tt_27C_1v80` and the same for
+noise_hi, extracted OTA, bias and CMFB). With the new drawing ac_hi reads
+25.929 dB and 13.66 kHz at ss_0C_1v62 and 25.937 dB and 14.32 kHz at
+ff_70C_1v98, and noise_hi reads 7.31 uVrms at ff_70C_1v98.

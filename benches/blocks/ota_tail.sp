@@ -123,7 +123,6 @@ XMtt18_drawn drawn_top vcmc_drawn drawn_top_source vdd sky130_fd_pr__pfet_01v8_l
 XMtt19_drawn drawn_top vcmc_drawn drawn_top_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1
 + sa={unit_sa} sb={unit_sb} sd=0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-
 .control
 set num_threads=1
 * Stop on a failed operating point instead of falling back to a transient one.
