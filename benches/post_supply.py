@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure
 
 # averaging windows, s
-WINDOWS = {"power": (0.2e-3, 0.6e-3), "powerdown": (1e-3, 2e-3)}
+WINDOWS = {"power": (0.15e-3, 0.25e-3), "powerdown": (0.2e-3, 0.4e-3)}
 COLUMNS = {
     "power": ["supply_current", "sequencer_current", "sequencer_settle"],
     "powerdown": ["supply_current", "sequencer_current"],

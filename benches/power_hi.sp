@@ -29,14 +29,16 @@ Rboost boost_src boost 10k
 * driven low as in the other settled benches, so the window sees the same
 * front end as before and the cells' own current on top. The cells start from
 * an operating point in an arbitrary state and end their sequence within about
-* ten clock cycles. The post script counts any later restart of settle.
+* ten clock cycles. The post script averages the ten cycles after 150 us and
+* counts any restart of settle in them. The cells cost about 300 time points a
+* cycle, so the record is kept short.
 Xdut vdd 0 inp inn outp outn ibias en range settle boost ready vddl outp outn vcmc vcmc vrep vrep gaivo_top
 Xload outp outn bench_load
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2u 0.6m
+tran 2u 0.25m
 let supply_current = -i(vdd)
 let sequencer_current = i(vsequencer)
 let sequencer_settle = v(sequencer_settle)

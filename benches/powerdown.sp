@@ -42,11 +42,14 @@ vsequencer vddl sequencer_vddl 0
 Xsequencer sequencer_vddl 0 clk range count0 count1 count2 count3 ready sequencer_settle sequencer_boost gaivo_seq_cells
 Xdut vdd 0 inp inn outp outn ibias en range settle boost ready vddl outp outn vcmc vcmc vrep vrep gaivo_top
 Xload outp outn bench_load
+
+* A 2 ms run at ff_70C_1v98 read 1.2181 nA in every 0.1 ms window from the
+* start, so the average is taken over 0.2 to 0.4 ms.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10u 2m
+tran 10u 0.4m
 let supply_current = -i(vdd)
 let sequencer_current = i(vsequencer)
 let sequencer_vddl = v(vddl)

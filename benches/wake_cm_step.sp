@@ -61,7 +61,7 @@ save v(d) v(c_step) v(outp) v(outn) v(settle) v(boost) v(ready)
 let tone = @vdiff[sin]
 let tone_placed = 0
 if tone[5] < 0
-  let probe_stop = tone[3] + 300u
+  let probe_stop = tone[3] + 200u
   tran 0.5u $&probe_stop 0 0.5u
   let half_supply = @vdd[dc] / 2
   meas tran probe_release when v(settle)=$&half_supply fall=last
@@ -77,7 +77,9 @@ let tone_phase = tone[5]
 print tone_phase >> final.txt
 print tone_placed >> final.txt
 
-tran 0.5u 1.3m 0 0.5u
+* The record holds the three settled cycles that the measure needs after a
+* wake-up of up to 380 us.
+tran 0.5u 1m 0 0.5u
 let vin = v(d)
 wrdata wake.txt vin v(outp) v(outn) v(settle) v(ready) v(c_step)
 .endc

@@ -18,9 +18,9 @@ RECORDS = {
                           " at its starting level, so that the reference current falls with the step"),
     "psrr": ("signoff/gaivo.toml", "extracted core", [(corner, 0) for corner in CORNERS] + [(TYPICAL, 20)],
              "supply rejection at 1 kHz in both ranges, to the differential output and to the output common mode"),
-    "seq_ripple": ("signoff/gaivo.toml", "extracted core, sequencer as the kit's hd cells", [(TYPICAL, 0)],
+    "seq_ripple": ("runs/records_extracted.toml", "extracted core, sequencer as the kit's hd cells", [(TYPICAL, 0)],
                    "output ripple at the clock rate from the sequencer cells, supply through 10 Ohm with 100 pF"),
-    "thd_lo": ("signoff/gaivo.toml", "extracted core", [(corner, 0) for corner in CORNERS],
+    "thd_lo": ("runs/records_extracted.toml", "extracted core", [(corner, 0) for corner in CORNERS],
                "distortion of a 5 mVpp 100 Hz tone, harmonics 2 to 5, low range"),
 }
 

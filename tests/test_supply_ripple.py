@@ -139,10 +139,10 @@ def run_post(script, arguments, folder):
 
 
 def test_post_supply_power(tmp_path):
-    # 1 uA from the supply, 50 nA of it into the sequencer cells, one restart at 0.4 ms
-    time = np.linspace(0, 0.6e-3, 601)
+    # 1 uA from the supply, 50 nA of it into the sequencer cells, one restart at 0.2 ms
+    time = np.linspace(0, 0.25e-3, 501)
     ones = np.ones_like(time)
-    settle = np.where((time > 0.4e-3) & (time < 0.48e-3), 1.8, 0.0)
+    settle = np.where((time > 0.2e-3) & (time < 0.23e-3), 1.8, 0.0)
     write_table(tmp_path / "supply.txt",
                 ["supply_current", "sequencer_current", "sequencer_settle"],
                 [time, 1e-6 * ones, 50e-9 * ones, settle])
