@@ -21,7 +21,7 @@ set pullup_w 0.42
 set replica_w 10
 set replica_l 2
 set replica_boost_w 50
-set replica_finger_w 5
+set replica_finger_w 10
 set rbot_w 4
 set rbot_l 4
 set boost_w 4
@@ -123,9 +123,43 @@ proc stub {x y1 y2} {
 }
 
 # Unit descriptions: name, device, finger width, length, fingers, nets of the
-# diffusion strips from left to right, gate net
+# diffusion strips from left to right, gate net or one gate net per finger
 proc fet {name device w l strips gate} {
     return [list $name $device $w $l [expr {[llength $strips] - 1}] $strips $gate]
+}
+
+# Group the fingers into runs on one gate net. A strip on the run's net joins
+# its bar, except a strip that borders another run, whose bar would come too close.
+proc gate_runs {strips gate} {
+    set nf [expr {[llength $strips] - 1}]
+    if {[llength $gate] == 1} {
+        set gate [lrepeat $nf $gate]
+    }
+    set runs {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set net [lindex $gate $j]
+        if {[llength $runs] && [lindex $runs end 0] eq $net} {
+            lset runs end 2 $j
+        } else {
+            lappend runs [list $net $j $j]
+        }
+    }
+    set result {}
+    foreach run $runs {
+        lassign $run net first last
+        set linked {}
+        for {set k $first} {$k <= $last + 1} {incr k} {
+            if {[lindex $strips $k] ne $net} {
+                continue
+            }
+            if {($k == $first && $k > 0) || ($k == $last + 1 && $k < $nf)} {
+                continue
+            }
+            lappend linked $k
+        }
+        lappend result [list $net $first $last $linked]
+    }
+    return $result
 }
 
 proc dummy {name device w l rail {fingers 1}} {
@@ -319,21 +353,34 @@ foreach {name drain source gate} {
 }
 lappend row_loads [dummy XDl1 {*}$vss_dummy_ref]
 
-# Replica fingers, the M3 pair below and the M2 pair above. The M3 fingers
-# sit on rmid as the core's do, in an isolated p-well.
+# Replica and boost fingers at the core's finger width, the M3 row below and
+# the M2 row above, each in one diffusion. The odd drain of the replica finger
+# and of the boost fingers each end the diffusion against a dummy shorted to
+# that drain, so every finger has a neighbour on both sides as in the core.
+# The M3 row sits on rmid as the core's does, in an isolated p-well.
 set replica_fingers [expr {round($replica_w / double($replica_finger_w))}]
 set replica_boost_fingers [expr {round($replica_boost_units * $replica_boost_w / double($replica_finger_w))}]
-proc replica_row {device body top bottom gate main boost} {
+proc replica_row {name device replica_drain replica_gate boost_drain gate} {
     global replica_finger_w replica_l replica_fingers replica_boost_fingers
-    return [list \
-        [dummy ${main}_dl $device $replica_finger_w $replica_l $body] \
-        [fet $main $device $replica_finger_w $replica_l [alternate $top rmid $replica_fingers] $gate] \
-        [dummy ${main}_dr $device $replica_finger_w $replica_l $body] \
-        [fet $boost $device $replica_finger_w $replica_l [alternate $bottom rmid $replica_boost_fingers] $gate] \
-        [dummy ${boost}_d $device $replica_finger_w $replica_l $body]]
+    set strips [list $replica_drain $replica_drain]
+    set gates [list $replica_gate]
+    for {set k 0} {$k < $replica_fingers} {incr k} {
+        lappend strips [expr {$k % 2 ? $replica_drain : "rmid"}]
+        lappend gates $gate
+    }
+    if {[lindex $strips end] ne "rmid"} {
+        error "$name: the replica fingers must end on rmid"
+    }
+    for {set k 1} {$k <= $replica_boost_fingers} {incr k} {
+        lappend strips [expr {$k % 2 ? $boost_drain : "rmid"}]
+        lappend gates $gate
+    }
+    lappend strips [lindex $strips end]
+    lappend gates [lindex $strips end]
+    return [list [fet $name $device $replica_finger_w $replica_l $strips $gates]]
 }
-set row_replica_n [replica_row $nfet_lvt rmid vb3 d3b vb3 XM3r XM3rb]
-set row_replica_p [replica_row $pfet_lvt rmid rbot d2b vb2 XM2r XM2rb]
+set row_replica_n [replica_row XM3r $nfet_lvt vb3 vb3 d3b vb3]
+set row_replica_p [replica_row XM2r $pfet_lvt rbot rbot d2b vb2]
 
 # 5T OTA inputs and window units, common centroid in the tail5 well
 set row_inputs [list [dummy XDi0 $pfet_lvt $input_w $input_l tail5]]
@@ -541,8 +588,11 @@ proc place_row {row x0} {
                 lappend terminals [list strip $net [expr {$x + [dict get $shape strip] + $k * [dict get $shape pitch]}]]
                 incr k
             }
-            if {$gate ni $strips} {
-                lappend terminals [list gate $gate [expr {$x + [dict get $shape gate]}]]
+            foreach run [gate_runs $strips $gate] {
+                lassign $run net first last linked
+                if {![llength $linked]} {
+                    lappend terminals [list gate $net [expr {$x + [dict get $shape gate] + $first * [dict get $shape pitch]}]]
+                }
             }
             set x [expr {$x + [dict get $shape width] + $::unit_gap}]
         }
@@ -761,28 +811,33 @@ for {set r 0} {$r < $row_count} {incr r} {
         # block's GDS
         cellname rename [instance list celldef $name] ${cell}_$name
 
-        # Bar across the gate pads, and a link from each strip on the gate net
+        # Bar across the gate pads of each run, and a link from each strip on its net
         set pitch [dict get $shape pitch]
         set gate_x [expr {$x + [dict get $shape gate]}]
-        set bar_x1 [expr {$gate_x - [dict get $shape pad_half]}]
-        set bar_x2 [expr {$gate_x + ($nf - 1) * $pitch + [dict get $shape pad_half]}]
+        set pad_half [dict get $shape pad_half]
         set gate_bottom [expr {$y + [dict get $shape gate_bottom]}]
         set gate_top [expr {$y + [dict get $shape gate_top]}]
         set diff_top [expr {$y + [dict get $shape diff_top]}]
-        set k 0
-        foreach net $strips {
-            set strip_x [expr {$x + [dict get $shape strip] + $k * $pitch}]
-            if {$net eq $gate} {
+        foreach run [gate_runs $strips $gate] {
+            lassign $run net first last linked
+            set bar_x1 [expr {$gate_x + $first * $pitch - $pad_half}]
+            set bar_x2 [expr {$gate_x + $last * $pitch + $pad_half}]
+            foreach k $linked {
+                set strip_x [expr {$x + [dict get $shape strip] + $k * $pitch}]
                 stub $strip_x [expr {$diff_top - 0.1}] [expr {$gate_bottom + 0.1}]
                 set bar_x1 [expr {min($bar_x1, $strip_x - 0.115)}]
                 set bar_x2 [expr {max($bar_x2, $strip_x + 0.115)}]
             }
+            rect m1 $bar_x1 $gate_bottom $bar_x2 $gate_top
+            if {![llength $linked]} {
+                lappend stubs [list $r gate $net [expr {$gate_x + $first * $pitch}] [expr {$gate_top - 0.1}]]
+            }
+        }
+        set k 0
+        foreach net $strips {
+            set strip_x [expr {$x + [dict get $shape strip] + $k * $pitch}]
             lappend stubs [list $r strip $net $strip_x [expr {$base + 0.1}]]
             incr k
-        }
-        rect m1 $bar_x1 $gate_bottom $bar_x2 $gate_top
-        if {$gate ni $strips} {
-            lappend stubs [list $r gate $gate $gate_x [expr {$gate_top - 0.1}]]
         }
     }
 }
