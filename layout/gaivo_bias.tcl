@@ -77,8 +77,9 @@ set group_gap 2.6
 set tap_width 0.41
 set tap_height 0.6
 set tap_strip_gap 0.3
-set track_width 0.3
-set track_pitch 0.6
+set track_width 0.38
+set track_pitch 0.55
+set track_spacing 1.0
 set row_clearance 0.5
 set well_clearance 2.0
 set well_margin 0.3
@@ -89,11 +90,13 @@ set ring_outside 0.4
 set ring_inside 1.03
 set deep_clearance_below 2.6
 set deep_clearance_above 6.5
+set deep_space 4.5
 
 set column_width 0.4
 set column_pitch 0.8
 set mim_gap 3.0
 set mim_wire 0.5
+set mim_clearance 2.0
 
 set nfet sky130_fd_pr__nfet_01v8
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
@@ -353,8 +356,8 @@ foreach {name drain source gate} {
 }
 lappend row_loads [dummy XDl1 {*}$vss_dummy_ref]
 
-# Replica and boost fingers at the core's finger width, the M3 row below and
-# the M2 row above, each in one diffusion. The odd drain of the replica finger
+# Replica and boost fingers at the core's finger width, the M3 group left of
+# the M2 group in one row, each in one diffusion. The odd drain of the replica finger
 # and of the boost fingers each end the diffusion against a dummy shorted to
 # that drain, so every finger has a neighbour on both sides as in the core.
 # The M3 row sits on rmid as the core's does, in an isolated p-well.
@@ -475,23 +478,22 @@ set row_divider_bottom [list [fet XMvr2 $pfet_lvt $divider_w $divider_l {vref vm
 
 # Rows bottom up, each a list of groups of one body net
 set rows [list \
-    [list [list vss $row_logic_n]] \
+    [list [list vdd $row_logic_p]] \
+    [list [list vss $row_logic_n] [list n4b $row_copies_n4b]] \
     [list [list vss [concat $row_sinks $row_m5]]]]
 foreach units $rows_reference {
     lappend rows [list [list vss $units]]
 }
 lappend rows [list [list vss $row_loads]]
-lappend rows [list [list rmid $row_replica_n]]
-lappend rows [list [list rmid $row_replica_p]]
+lappend rows [list [list rmid $row_replica_n] [list rmid $row_replica_p]]
 lappend rows [list [list tail5 $row_inputs]]
 foreach units $rows_mirror {
     lappend rows [list [list vdd $units]]
 }
 lappend rows [list [list vdd $row_boost]]
 lappend rows [list [list vdd $row_top_boost]]
-lappend rows [list [list vdd $row_logic_p] [list n4 $row_copies_n4] \
-    [list stop $row_copies_stop] [list n4b $row_copies_n4b]]
-lappend rows [list [list vtop $row_divider_top] [list vref $row_divider_bottom]]
+lappend rows [list [list vtop $row_divider_top] [list vref $row_divider_bottom] \
+    [list n4 $row_copies_n4] [list stop $row_copies_stop]]
 
 puts "gaivo_bias: measuring the devices"
 foreach row $rows {
@@ -526,25 +528,6 @@ proc net_class {net} {
     return [expr {$net in $::rail_nets ? 1 : 2}]
 }
 
-# Order the nets of a channel by class, with a gap after the switching ones
-proc by_class {nets} {
-    set ordered {}
-    foreach net $nets {
-        lappend ordered [list [net_class $net] $net]
-    }
-    set result {}
-    set previous ""
-    foreach entry [lsort -index 1 [lsort -integer -index 0 $ordered]] {
-        lassign $entry class net
-        if {$previous eq "0" && $class != 0} {
-            lappend result ""
-        }
-        lappend result $net
-        set previous $class
-    }
-    return $result
-}
-
 puts "gaivo_bias: placing the rows"
 
 # Place each row from the left: tap, units, tap for every group, with a tap
@@ -558,6 +541,8 @@ proc place_row {row x0} {
     set wells {}
     set terminals {}
     set first 1
+    set deep_end ""
+    set well_end ""
     foreach group $row {
         lassign $group body units
         set polarity [expr {[string match *pfet* [lindex $units 0 1]] ? "p" : "n"}]
@@ -567,6 +552,14 @@ proc place_row {row x0} {
             set x [expr {$x + $::group_gap - $::unit_gap}]
         }
         set first 0
+
+        # Keep a well beside a deep n-well in the same row 4.5 um from it
+        if {$polarity eq "p" && $deep_end ne ""} {
+            set x [expr {max($x, $deep_end + $::deep_space + $::well_margin)}]
+        }
+        if {$isolated && $well_end ne ""} {
+            set x [expr {max($x, $well_end + $::deep_space - $::ring_outside)}]
+        }
         if {$isolated} {
             set deep_x1 [expr {$x + $::ring_outside}]
             set ring_x [expr {$deep_x1 + ($::ring_inside - $::ring_outside) / 2}]
@@ -607,43 +600,48 @@ proc place_row {row x0} {
             lappend placed [list tap vdd nsd $ring_x ring]
             lappend terminals [list strip vdd $ring_x]
             lappend wells [list $body deep $deep_x1 $deep_x2]
+            set deep_end $deep_x2
             set x [expr {$deep_x2 + $::ring_outside}]
         } elseif {$polarity eq "p"} {
             lappend wells [list $body nwell $group_x $x]
+            set well_end [expr {$x + $::well_margin}]
         }
     }
     return [list $placed $wells $terminals $x]
 }
 
-# Place every row at zero first, so the bus can be sized before anything is drawn
+# Place every row at zero first, so the columns can be placed before anything is drawn
 set row_count [llength $rows]
 for {set r 0} {$r < $row_count} {incr r} {
-    lassign [place_row [lindex $rows $r] 0] row_placed($r) row_wells($r) row_terminals($r)
+    lassign [place_row [lindex $rows $r] 0] row_placed($r) row_wells($r) row_terminals($r) row_width($r)
 }
 
-# Collect the nets of each channel: gates of the row below, strips of the row above
+# Collect the nets of each channel, gates of the row below and strips of the
+# row above, with the x of every stub
 for {set c 0} {$c <= $row_count} {incr c} {
     set lower($c) {}
     set upper($c) {}
 }
 for {set r 0} {$r < $row_count} {incr r} {
     foreach terminal $row_terminals($r) {
-        lassign $terminal kind net
+        lassign $terminal kind net x
         if {$kind eq "gate"} {
+            set key [expr {$r + 1}],lower,$net
             lappend lower([expr {$r + 1}]) $net
         } else {
+            set key $r,upper,$net
             lappend upper($r) $net
         }
+        lappend stub_x($key) $x
     }
 }
 set track_count {}
 for {set c 0} {$c <= $row_count} {incr c} {
-    set lower($c) [by_class [lsort -unique $lower($c)]]
-    set upper($c) [by_class [lsort -unique $upper($c)]]
+    set lower($c) [lsort -unique $lower($c)]
+    set upper($c) [lsort -unique $upper($c)]
     foreach net [concat $lower($c) $upper($c)] {
-        if {$net ne ""} {
-            dict incr track_count $net
-        }
+        dict incr track_count $net
+        dict lappend channels_of $net $c
     }
 }
 
@@ -652,6 +650,175 @@ set column_nets $ports
 foreach net [lsort [dict keys $track_count]] {
     if {[dict get $track_count $net] > 1 && $net ni $column_nets} {
         lappend column_nets $net
+    }
+}
+
+# The capacitor wires of vss, vref and vrep count as tracks in the first channel
+foreach net {vss vref vrep} {
+    dict lappend channels_of $net 0
+}
+foreach net $column_nets {
+    set list [lsort -integer [dict get $channels_of $net]]
+    set reach($net) [list [lindex $list 0] [lindex $list end]]
+}
+
+proc overlaps {first second} {
+    lassign $first a b
+    lassign $second c d
+    return [expr {$a <= $d && $c <= $b}]
+}
+
+# Switching nets that leave the two logic rows take a bus at the left edge,
+# packed by the channels they reach, and the two rails the next slots, as a
+# shield between them and the bias lines.
+set logic_channels 2
+set slot_ends {}
+foreach net [lsort -command {apply {{a b} {
+    expr {[lindex $::reach($a) 0] - [lindex $::reach($b) 0]}}}} $column_nets] {
+    lassign $reach($net) low high
+    if {[net_class $net] != 0 || $high <= $logic_channels} {
+        continue
+    }
+    set slot 0
+    while {$slot < [llength $slot_ends] && [lindex $slot_ends $slot] >= $low} {
+        incr slot
+    }
+    if {$slot == [llength $slot_ends]} {
+        lappend slot_ends $high
+    } else {
+        lset slot_ends $slot $high
+    }
+    set column_x($net) [expr {$column_width / 2 + $slot * $column_pitch}]
+}
+set slot_count [llength $slot_ends]
+foreach net $rail_nets {
+    set column_x($net) [expr {$column_width / 2 + $slot_count * $column_pitch}]
+    incr slot_count
+}
+set content_x [expr {$slot_count * $column_pitch + 1.0}]
+
+# The capacitors sit over the first row, whose logic needs no matching, right
+# of its devices, with the bottom-plate wire under them and the second
+# top-plate wire above.
+set vss_wire_y [expr {$mim_wire / 2 + 0.3}]
+set mim_y [expr {$vss_wire_y + $mim_wire / 2 + 1.0}]
+set vrep_wire_y [expr {$mim_y + $mim_height + $mim_gap / 2}]
+set mim_top [expr {$vrep_wire_y + $mim_wire / 2}]
+set mim_left [expr {$content_x + $row_width(0) + $mim_clearance}]
+set mim_right [expr {$mim_left + 2 * $mim_width + $mim_gap}]
+
+# Place every other column over the rows in the free slot nearest the middle
+# of its stubs, longest first. A column that reaches either channel beside the
+# capacitors stays left of them, because their bottom plates are on m3. A switching column
+# and a bias column never take neighbouring slots over the same channels.
+set content_width $mim_right
+for {set r 0} {$r < $row_count} {incr r} {
+    set content_width [expr {max($content_width, $content_x + $row_width($r))}]
+}
+set first_slot $slot_count
+set last_slot [expr {int(($content_width - $column_width / 2) / $column_pitch)}]
+set placed_nets {}
+foreach net $column_nets {
+    if {![info exists column_x($net)]} {
+        lassign $reach($net) low high
+        lappend placed_nets [list $net [expr {$high - $low}]]
+    }
+}
+array set taken {}
+foreach entry [lsort -integer -decreasing -index 1 $placed_nets] {
+    set net [lindex $entry 0]
+    set class [net_class $net]
+    set points {}
+    foreach key [array names stub_x *,$net] {
+        foreach x $stub_x($key) {
+            lappend points [expr {$content_x + $x}]
+        }
+    }
+    set points [lsort -real $points]
+    set middle [lindex $points [expr {[llength $points] / 2}]]
+    set limit $last_slot
+    if {[lindex $reach($net) 0] <= 1} {
+        set limit [expr {int(($mim_left - $mim_clearance - $column_width / 2) / $column_pitch)}]
+    }
+    set best ""
+    for {set slot $first_slot} {$slot <= $limit} {incr slot} {
+        set free 1
+        foreach neighbour [list $slot [expr {$slot - 1}] [expr {$slot + 1}]] {
+            if {![info exists taken($neighbour)]} {
+                continue
+            }
+            foreach other $taken($neighbour) {
+                if {![overlaps $reach($net) $reach($other)]} {
+                    continue
+                }
+                if {$neighbour == $slot || [net_class $other] + $class == 2 && $class != 1} {
+                    set free 0
+                }
+            }
+        }
+        if {!$free} {
+            continue
+        }
+        set distance [expr {abs($column_width / 2 + $slot * $column_pitch - $middle)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $slot
+            set best_distance $distance
+        }
+    }
+    if {$best eq ""} {
+        error "no free slot for the column of $net"
+    }
+    lappend taken($best) $net
+    set column_x($net) [expr {$column_width / 2 + $best * $column_pitch}]
+}
+
+# Pack the tracks of each channel into levels, each track running from its
+# stubs to its column. Switching nets take the lowest levels, then a free
+# level, then the rails and bias lines.
+proc pack_levels {spans} {
+    set level_ends {}
+    set result {}
+    foreach entry [lsort -real -index 1 $spans] {
+        lassign $entry net low high
+        set level 0
+        while {$level < [llength $level_ends] && [lindex $level_ends $level] > $low - $::track_spacing} {
+            incr level
+        }
+        if {$level == [llength $level_ends]} {
+            lappend level_ends $high
+        } else {
+            lset level_ends $level $high
+        }
+        lappend result $net $level
+    }
+    return [list [llength $level_ends] $result]
+}
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach section {lower upper} {
+        set spans(0) {}
+        set spans(2) {}
+        foreach net [set ${section}($c)] {
+            set xs {}
+            foreach x $stub_x($c,$section,$net) {
+                lappend xs [expr {$content_x + $x}]
+            }
+            if {[info exists column_x($net)]} {
+                lappend xs $column_x($net)
+            }
+            set xs [lsort -real $xs]
+            set class [expr {[net_class $net] ? 2 : 0}]
+            lappend spans($class) [list $net [lindex $xs 0] [lindex $xs end]]
+        }
+        lassign [pack_levels $spans(0)] switching_levels placed
+        lassign [pack_levels $spans(2)] bias_levels bias_placed
+        set offset [expr {$switching_levels && $bias_levels ? $switching_levels + 1 : $switching_levels}]
+        foreach {net level} $bias_placed {
+            lappend placed $net [expr {$level + $offset}]
+        }
+        set levels($c,$section) [expr {$offset + $bias_levels}]
+        foreach {net level} $placed {
+            set track_level($c,$section,$net) $level
+        }
     }
 }
 
@@ -672,33 +839,20 @@ proc row_extent {placed} {
     return [list [expr {$below + $::tap_strip_gap + $::tap_width}] $above]
 }
 
-# The capacitors sit over the first row, whose logic needs no matching, with
-# the bottom-plate wire under them and the second top-plate wire above.
-set vss_wire_y [expr {$mim_wire / 2 + 0.3}]
-set mim_y [expr {$vss_wire_y + $mim_wire / 2 + 1.0}]
-set vrep_wire_y [expr {$mim_y + $mim_height + $mim_gap / 2}]
-set mim_top [expr {$vrep_wire_y + $mim_wire / 2}]
-
 set y 0.0
 set previous_top ""
 for {set c 0} {$c <= $row_count} {incr c} {
-    set cursor [expr {$y + $row_clearance - $track_pitch}]
-    foreach net $lower($c) {
-        set cursor [expr {$cursor + $track_pitch}]
-        if {$net ne ""} {
-            set track_y($c,lower,$net) $cursor
+    set lower_y [expr {$y + $row_clearance}]
+    set upper_y [expr {$lower_y + $levels($c,lower) * $track_pitch}]
+    if {$levels($c,lower) && $levels($c,upper)} {
+        set upper_y [expr {$upper_y + $track_pitch}]
+    }
+    foreach section {lower upper} {
+        foreach net [set ${section}($c)] {
+            set track_y($c,$section,$net) [expr {[set ${section}_y] + $track_level($c,$section,$net) * $track_pitch}]
         }
     }
-    if {[llength $lower($c)] && [llength $upper($c)]} {
-        set cursor [expr {$cursor + $track_pitch}]
-    }
-    foreach net $upper($c) {
-        set cursor [expr {$cursor + $track_pitch}]
-        if {$net ne ""} {
-            set track_y($c,upper,$net) $cursor
-        }
-    }
-    set y [expr {$cursor + $row_clearance}]
+    set y [expr {$upper_y + max(0, $levels($c,upper) - 1) * $track_pitch + $row_clearance}]
     if {$c == $row_count} {
         break
     }
@@ -722,9 +876,6 @@ for {set c 0} {$c <= $row_count} {incr c} {
     set previous_top $y
 }
 
-# Pack the columns into the bus, left to right, sharing an x where their
-# spans leave at least a micron between them. Switching nets take the left
-# slots, the rails the middle ones and the bias lines the right.
 foreach key [array names track_y] {
     set net [lindex [split $key ,] 2]
     if {$net in $column_nets} {
@@ -735,39 +886,8 @@ set vref_wire_y [expr {$mim_y + $mim_height / 2}]
 foreach {net point} [list vss $vss_wire_y vref $vref_wire_y vrep $vrep_wire_y] {
     lappend column_ends($net) $point
 }
-set spans {}
-foreach net $column_nets {
-    set points $column_points($net)
-    if {[info exists column_ends($net)]} {
-        lappend points {*}$column_ends($net)
-    }
-    set points [lsort -real $points]
-    lappend spans [list $net [lindex $points 0] [lindex $points end]]
-}
-set slot_count 0
-foreach class {0 1 2} {
-    set slot_ends {}
-    foreach entry [lsort -real -index 1 $spans] {
-        lassign $entry net low high
-        if {[net_class $net] != $class} {
-            continue
-        }
-        set slot 0
-        while {$slot < [llength $slot_ends] && [lindex $slot_ends $slot] > $low - 1.0} {
-            incr slot
-        }
-        if {$slot == [llength $slot_ends]} {
-            lappend slot_ends $high
-        } else {
-            lset slot_ends $slot $high
-        }
-        set column_x($net) [expr {$column_width / 2 + ($slot_count + $slot) * $column_pitch}]
-    }
-    incr slot_count [llength $slot_ends]
-}
-set content_x [expr {$slot_count * $column_pitch + 1.0}]
 
-puts "gaivo_bias: drawing [llength $column_nets] columns in $slot_count slots and $row_count rows"
+puts "gaivo_bias: drawing [llength $column_nets] columns and $row_count rows"
 
 # Draw the units and taps of each row
 set stubs {}
@@ -902,12 +1022,13 @@ foreach item $stubs {
     }
 }
 
-# Draw the m2 tracks, each from its net's column where it has one
+# Draw the m2 tracks, each on to its net's column where it has one
 foreach key [array names span] {
     lassign [split $key ,] c section net
     lassign $span($key) x1 x2
     if {[info exists column_x($net)]} {
-        set x1 $column_x($net)
+        set x1 [expr {min($x1, $column_x($net))}]
+        set x2 [expr {max($x2, $column_x($net))}]
     }
     rect m2 [expr {$x1 - 0.2}] [expr {$track_y($key) - $track_width / 2}] \
         [expr {$x2 + 0.2}] [expr {$track_y($key) + $track_width / 2}]
@@ -917,7 +1038,7 @@ puts "gaivo_bias: placing the capacitors"
 
 # The first top plate leaves at its middle, the second above both. The bottom
 # plates come out on m4 at their right edges and drop to the vss wire.
-set mim_x [expr {$content_x + 1.0}]
+set mim_x $mim_left
 set h [expr {$mim_wire / 2}]
 foreach {name top_net} {XCvref vref XCc vrep} {
     box values [grid $mim_x]um [grid $mim_y]um [grid $mim_x]um [grid $mim_y]um
