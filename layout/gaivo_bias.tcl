@@ -80,6 +80,7 @@ set tap_strip_gap 0.3
 set track_width 0.38
 set track_pitch 0.55
 set track_spacing 1.0
+set strip_via_margin 0.25
 set row_clearance 0.5
 set well_clearance 2.0
 set well_margin 0.3
@@ -709,8 +710,9 @@ set mim_right [expr {$mim_left + 2 * $mim_width + $mim_gap}]
 
 # Place every other column over the rows in the free slot nearest the middle
 # of its stubs, longest first. A column that reaches either channel beside the
-# capacitors stays left of them, because their bottom plates are on m3. A switching column
-# and a bias column never take neighbouring slots over the same channels.
+# capacitors stays left of them, because their bottom plates are on m3. A
+# switching column and a bias column never take neighbouring slots over the
+# same channels.
 set content_width $mim_right
 for {set r 0} {$r < $row_count} {incr r} {
     set content_width [expr {max($content_width, $content_x + $row_width($r))}]
@@ -751,7 +753,7 @@ foreach entry [lsort -integer -decreasing -index 1 $placed_nets] {
                 if {![overlaps $reach($net) $reach($other)]} {
                     continue
                 }
-                if {$neighbour == $slot || [net_class $other] + $class == 2 && $class != 1} {
+                if {$neighbour == $slot || [net_class $other] != $class} {
                     set free 0
                 }
             }
@@ -826,6 +828,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
 proc row_extent {placed} {
     set below 0
     set above $::tap_height
+    set narrowest ""
     foreach item $placed {
         lassign $item kind unit
         if {$kind ne "unit"} {
@@ -835,8 +838,9 @@ proc row_extent {placed} {
         set shape [measure $device $w $l $nf]
         set below [expr {max($below, [dict get $shape diff_bottom])}]
         set above [expr {max($above, [dict get $shape height] - [dict get $shape diff_bottom])}]
+        set narrowest [expr {$narrowest eq "" ? $w : min($narrowest, $w)}]
     }
-    return [list [expr {$below + $::tap_strip_gap + $::tap_width}] $above]
+    return [list [expr {$below + $::tap_strip_gap + $::tap_width}] $above $narrowest]
 }
 
 set y 0.0
@@ -857,6 +861,19 @@ for {set c 0} {$c <= $row_count} {incr c} {
         break
     }
 
+    # Let the strip tracks run on under the row, over its tap strip and as far
+    # up its narrowest diffusion as a via still lands on the strip. The gate
+    # tracks stay below the row, clear of its taps.
+    lassign [row_extent $row_placed($c)] below above narrowest
+    if {$levels($c,upper)} {
+        set top_track [expr {$upper_y + ($levels($c,upper) - 1) * $track_pitch}]
+        set y [expr {$top_track - ($below + $narrowest - $strip_via_margin)}]
+        if {$levels($c,lower)} {
+            set y [expr {max($y, $upper_y - $track_pitch + $row_clearance)}]
+        }
+        set y [expr {max($y, $lower_y - $row_clearance)}]
+    }
+
     # Keep wells of different nets apart across the channel, and other wells
     # further from a deep n-well
     set deep [expr {"deep" in [lmap well $row_wells($c) {lindex $well 1}]}]
@@ -868,7 +885,6 @@ for {set c 0} {$c <= $row_count} {incr c} {
         set y [expr {max($y, $mim_top + 1.0)}]
     }
     set previous_gap [expr {$deep ? $deep_clearance_above : $well_clearance}]
-    lassign [row_extent $row_placed($c)] below above
     set row_bottom($c) $y
     set row_base($c) [expr {$y + $below}]
     set row_top($c) [expr {$row_base($c) + $above}]
