@@ -83,6 +83,7 @@ set track_spacing 1.0
 set strip_via_margin 0.25
 set row_clearance 0.5
 set well_clearance 2.0
+set row_gap 0.6
 set well_margin 0.3
 
 # deep n-well, its ring, and the 4.5 um to any other n-well
@@ -585,7 +586,8 @@ proc place_row {row x0} {
             foreach run [gate_runs $strips $gate] {
                 lassign $run net first last linked
                 if {![llength $linked]} {
-                    lappend terminals [list gate $net [expr {$x + [dict get $shape gate] + $first * [dict get $shape pitch]}]]
+                    set bar [expr {([dict get $shape gate_bottom] + [dict get $shape gate_top]) / 2 - [dict get $shape diff_bottom]}]
+                    lappend terminals [list gate $net [expr {$x + [dict get $shape gate] + $first * [dict get $shape pitch]}] $bar]
                 }
             }
             set x [expr {$x + [dict get $shape width] + $::unit_gap}]
@@ -843,20 +845,49 @@ proc row_extent {placed} {
     return [list [expr {$below + $::tap_strip_gap + $::tap_width}] $above $narrowest]
 }
 
+# A row whose gate tracks fit one level, with every gate bar at one height,
+# carries that level along its bars.
+for {set r 0} {$r < $row_count} {incr r} {
+    set bars {}
+    foreach terminal $row_terminals($r) {
+        lassign $terminal kind net x bar
+        if {$kind eq "gate"} {
+            lappend bars [format %.3f $bar]
+        }
+    }
+    set bars [lsort -unique $bars]
+    if {$levels([expr {$r + 1}],lower) == 1 && [llength $bars] == 1} {
+        set bar_level($r) $bars
+    }
+}
+
 set y 0.0
 set previous_top ""
 for {set c 0} {$c <= $row_count} {incr c} {
+    set lower_levels $levels($c,lower)
+    if {$c > 0 && [info exists bar_level([expr {$c - 1}])]} {
+        foreach net $lower($c) {
+            set track_y($c,lower,$net) [expr {$row_base([expr {$c - 1}]) + $bar_level([expr {$c - 1}])}]
+        }
+        set lower_levels 0
+    }
     set lower_y [expr {$y + $row_clearance}]
-    set upper_y [expr {$lower_y + $levels($c,lower) * $track_pitch}]
-    if {$levels($c,lower) && $levels($c,upper)} {
+    set upper_y [expr {$lower_y + $lower_levels * $track_pitch}]
+    if {$lower_levels && $levels($c,upper)} {
         set upper_y [expr {$upper_y + $track_pitch}]
     }
-    foreach section {lower upper} {
-        foreach net [set ${section}($c)] {
-            set track_y($c,$section,$net) [expr {[set ${section}_y] + $track_level($c,$section,$net) * $track_pitch}]
+    foreach net $upper($c) {
+        set track_y($c,upper,$net) [expr {$upper_y + $track_level($c,upper,$net) * $track_pitch}]
+    }
+    if {$lower_levels} {
+        foreach net $lower($c) {
+            set track_y($c,lower,$net) [expr {$lower_y + $track_level($c,lower,$net) * $track_pitch}]
         }
     }
     set y [expr {$upper_y + max(0, $levels($c,upper) - 1) * $track_pitch + $row_clearance}]
+    if {!$lower_levels && !$levels($c,upper)} {
+        set y [expr {$y - $row_clearance}]
+    }
     if {$c == $row_count} {
         break
     }
@@ -867,24 +898,39 @@ for {set c 0} {$c <= $row_count} {incr c} {
     lassign [row_extent $row_placed($c)] below above narrowest
     if {$levels($c,upper)} {
         set top_track [expr {$upper_y + ($levels($c,upper) - 1) * $track_pitch}]
-        set y [expr {$top_track - ($below + $narrowest - $strip_via_margin)}]
-        if {$levels($c,lower)} {
+        set under_row [expr {$below + $narrowest - $strip_via_margin}]
+        if {[info exists bar_level($c)]} {
+            set under_row [expr {min($under_row, $below + $bar_level($c) - $track_pitch)}]
+        }
+        set y [expr {$top_track - $under_row}]
+        if {$lower_levels} {
             set y [expr {max($y, $upper_y - $track_pitch + $row_clearance)}]
         }
         set y [expr {max($y, $lower_y - $row_clearance)}]
     }
 
     # Keep wells of different nets apart across the channel, and other wells
-    # further from a deep n-well
+    # further from a deep n-well. Rows on one body come as close as their
+    # tracks allow.
     set deep [expr {"deep" in [lmap well $row_wells($c) {lindex $well 1}]}]
+    set bodies [lsort -unique [lmap well $row_wells($c) {lindex $well 0}]]
     if {$previous_top ne ""} {
-        set gap [expr {$deep ? $deep_clearance_below : $previous_gap}]
+        if {$deep} {
+            set gap $deep_clearance_below
+        } elseif {$previous_deep} {
+            set gap $deep_clearance_above
+        } elseif {$bodies eq $previous_bodies} {
+            set gap $row_gap
+        } else {
+            set gap $well_clearance
+        }
         set y [expr {max($y, $previous_top + $gap)}]
     }
     if {$c == 1} {
         set y [expr {max($y, $mim_top + 1.0)}]
     }
-    set previous_gap [expr {$deep ? $deep_clearance_above : $well_clearance}]
+    set previous_deep $deep
+    set previous_bodies $bodies
     set row_bottom($c) $y
     set row_base($c) [expr {$y + $below}]
     set row_top($c) [expr {$row_base($c) + $above}]
