@@ -205,7 +205,7 @@ on the schematic.
 Block        Size                             Area
 ============ ================================ ====================
 gaivo_ota    56.2 µm × 92.0 µm                5168 µm²
-gaivo_bias   146.9 µm × 203.5 µm              29886 µm²
+gaivo_bias   120.6 µm × 118.6 µm              14301 µm²
 gaivo_cmfb   35.7 µm × 22.2 µm                792 µm²
 ============ ================================ ====================
 

@@ -466,3 +466,95 @@ edge at 262.5 us while ready, range and the count straps hold steady (a probe of
 that run). Its cause has not been found. The cells' outputs do not drive the
 front end in power_hi or seq_ripple, so no row moves with it, but in the product
 such a restart would run fast-settle again while recording.
+
+Replica fingers in another model bin
+------------------------------------
+
+The bias layout drew the M3 and M2 replica fingers (XM3r, XM2r) and their boost
+copies as 5 µm fingers, about 70 devices in the extracted bias. The kit bins
+nfet_01v8_lvt and pfet_01v8_lvt by width, and 5 µm falls in another bin than
+the core's 10 µm fingers, so the replica was not a copy of the core. LVS
+merges parallel fingers and passed. Each replica group is now one diffusion of
+10 µm by 2 µm fingers, as in the core: an end dummy, the replica finger, the
+fifteen boost fingers and another end dummy. The replica finger and the boost
+fingers each leave one drain strip without a partner finger, so that strip
+ends the diffusion against a dummy whose gate, source and drain are tied to
+it. Every finger then has a neighbour on both sides, and LVS drops the
+dummies. The extracted bias holds no 5 µm finger now. The block's own rows
+hardly moved. The table gives the worst corner and the span over the three
+corners (signoff run of gaivo_bias, extracted bias, before and after the whole
+rework of the drawing).
+
+================== ============================== ==============================
+Row                Before                         After
+================== ============================== ==============================
+replica_mid_error  -3.97 mV (ff), -3.97 to 1.46   -3.81 mV (ff), -3.81 to 1.68
+boost_line_error   17.88 mV (ss), 13.70 to 17.88  17.87 mV (ss), 13.69 to 17.87
+================== ============================== ==============================
+
+After the redraw the core follows the replica more closely. At tt the core's
+mid node sits 0.4 mV from the replica's (0.8994 against 0.8990 V), where it sat
+11.7 mV away before (0.9104 against 0.8988 V), and the upper band edge moved
+from 14.24 to 15.01 kHz, with 12.86 to 16.82 kHz over 20 seeds against 11.97 to
+16.73 kHz (ac_hi, signoff sim at tt_27C_1v80, extracted core). The bin change
+of the replica is the likely cause, but the new wiring was not simulated apart
+from it. The wake-up at tt reads 241.1 µs against 240.6 µs, and 221.1 µs
+against 220.6 µs at count 0 (wake, same run conditions).
+
+Diffusion context of the bias mirrors
+-------------------------------------
+
+The extracted netlists carry no sa, sb or sd, so no simulation shows a mirror
+whose reference sits in another diffusion than its copies. Every mirror of the
+bias block was read in the layout script, and the row of XMref and the replica
+groups were measured in the GDS. The reference diode XMref and all its copies
+are single-finger units (nfet_01v8, 1 µm by 4 µm), each in its own diffusion
+with 0.29 µm strips (sa = sb = 0.29 µm), with one dummy unit at each end of a
+row. The PMOS master XMpd and its copies on vbp, the gboost diodes and their
+copies, and the loads of the 5T OTA and of the ready window are drawn the same
+way. The replica was the exception, with XM3r and XM2r in two-finger diffusions
+and their boost copies in one of 30 fingers. They now share one diffusion per
+group. There the replica finger has sa = 2.58 µm and sb = 36.93 µm, and its
+BSIM4 stress term 1/(sa + L/2) + 1/(sb + L/2) is 0.306 per µm, inside the 0.174
+to 0.330 per µm of the core's own M3 and M2 fingers in their ten-finger
+diffusions. The boosted vb4 diodes (XM4cb, 8 µm fingers) are not unit copies of
+the M4 copy XM4c (2 µm), because the schematic sizes them apart, and they were
+left as drawn. The kit's models carry no well-proximity terms, so the distance
+of a unit from a well edge was not compared.
+
+Bias block area
+---------------
+
+The bias layout was 146.9 µm by 203.5 µm (29886 µm²), 5.8 times the OTA. Every
+net with more than one track had an m3 column in a bus at the left edge, so
+each of its tracks ran in from the edge of the block, and no two tracks of a
+channel shared a level. The nfet logic sat at the bottom and the pfet logic at
+the top, so every logic net crossed the whole block. The drawing now differs as
+follows:
+
+- Only the switching nets that leave the two logic rows keep columns at the
+  left edge, with the two rails beside them as a shield. Every other column
+  runs over the rows, in the free slot nearest the middle of its stubs, and a
+  switching column never takes a slot next to a bias column over the same
+  channels.
+- The tracks of a channel are packed into levels by their span from the stubs
+  to the column. Switching nets take the lowest levels, then a free level,
+  then the rails and bias lines, as before.
+- The strip tracks run on under the row they serve, over its tap strip and up
+  its narrowest diffusion. A row whose gates need one track carries it along
+  its gate bars.
+- The pfet and nfet logic rows lie together at the bottom, with the capacitors
+  right of the pfet row. The boosted vb4 diodes sit beside the nfet logic, and
+  the M4 and M6 copies beside the divider diodes.
+- The M3 and M2 replica groups share one row, 4.5 µm apart for the deep n-well.
+- Rows on the same body (the nfet mirror rows, the vdd pfet rows) stand 0.6 µm
+  apart where their tracks allow, against 2 µm before.
+
+The block is now 120.6 µm by 118.6 µm (14301 µm²), 2.8 times the OTA's 5168
+µm², with 2252 fF of wiring against 3383 fF (signoff run of gaivo_bias,
+extracted bias). Two faults were met on the way. A column that reached the
+channel beside the capacitors ran over their m3 bottom plates and shorted vbot
+and n4b to vss in LVS, so a column that reaches either of the first two
+channels stays left of the capacitors. A column via next to a strip via of the
+same net left a 0.11 µm notch between their m2 pads (m2.2), so the tracks are
+now as wide as the via pads (0.38 µm).

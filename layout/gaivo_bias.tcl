@@ -359,10 +359,11 @@ foreach {name drain source gate} {
 lappend row_loads [dummy XDl1 {*}$vss_dummy_ref]
 
 # Replica and boost fingers at the core's finger width, the M3 group left of
-# the M2 group in one row, each in one diffusion. The odd drain of the replica finger
-# and of the boost fingers each end the diffusion against a dummy shorted to
-# that drain, so every finger has a neighbour on both sides as in the core.
-# The M3 row sits on rmid as the core's does, in an isolated p-well.
+# the M2 group in one row, each group in one diffusion. The odd drain of the
+# replica finger and of the boost fingers each end the diffusion against a
+# dummy shorted to that drain, so every finger has a neighbour on both sides
+# as in the core. The M3 group sits on rmid as the core's does, in an
+# isolated p-well.
 set replica_fingers [expr {round($replica_w / double($replica_finger_w))}]
 set replica_boost_fingers [expr {round($replica_boost_units * $replica_boost_w / double($replica_finger_w))}]
 proc replica_row {name device replica_drain replica_gate boost_drain gate} {
@@ -613,7 +614,8 @@ proc place_row {row x0} {
     return [list $placed $wells $terminals $x]
 }
 
-# Place every row at zero first, so the columns can be placed before anything is drawn
+# Place every row at zero first, so the columns can be placed before anything
+# is drawn
 set row_count [llength $rows]
 for {set r 0} {$r < $row_count} {incr r} {
     lassign [place_row [lindex $rows $r] 0] row_placed($r) row_wells($r) row_terminals($r) row_width($r)
@@ -661,8 +663,8 @@ foreach net {vss vref vrep} {
     dict lappend channels_of $net 0
 }
 foreach net $column_nets {
-    set list [lsort -integer [dict get $channels_of $net]]
-    set reach($net) [list [lindex $list 0] [lindex $list end]]
+    set channels [lsort -integer [dict get $channels_of $net]]
+    set reach($net) [list [lindex $channels 0] [lindex $channels end]]
 }
 
 proc overlaps {first second} {

@@ -60,7 +60,7 @@ The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ot
 | block | area | own row |
 |---|---|---|
 | gaivo_ota | 56.2 µm × 92.0 µm (5168 µm²) | bottom-tail mirror ratio, 9.5 to 10.5 |
-| gaivo_bias | 146.9 µm × 203.5 µm (29886 µm²) | replica mid node against vref, ±10 mV; boosted bias lines against their settled values, ≤ 20 mV |
+| gaivo_bias | 120.6 µm × 118.6 µm (14301 µm²) | replica mid node against vref, ±10 mV; boosted bias lines against their settled values, ≤ 20 mV |
 | gaivo_cmfb | 35.7 µm × 22.2 µm (792 µm²) | common-mode detector offset at full swing, ±5 mV |
 
 ![OTA layout](doc/gaivo_ota_layout.png)
