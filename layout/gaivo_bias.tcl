@@ -21,7 +21,7 @@ set pullup_w 0.42
 set replica_w 10
 set replica_l 2
 set replica_boost_w 50
-set replica_finger_w 5
+set replica_finger_w 10
 set rbot_w 4
 set rbot_l 4
 set boost_w 4
@@ -77,10 +77,13 @@ set group_gap 2.6
 set tap_width 0.41
 set tap_height 0.6
 set tap_strip_gap 0.3
-set track_width 0.3
-set track_pitch 0.6
+set track_width 0.38
+set track_pitch 0.55
+set track_spacing 1.0
+set strip_via_margin 0.25
 set row_clearance 0.5
 set well_clearance 2.0
+set row_gap 0.6
 set well_margin 0.3
 
 # deep n-well, its ring, and the 4.5 um to any other n-well
@@ -89,11 +92,13 @@ set ring_outside 0.4
 set ring_inside 1.03
 set deep_clearance_below 2.6
 set deep_clearance_above 6.5
+set deep_space 4.5
 
 set column_width 0.4
 set column_pitch 0.8
 set mim_gap 3.0
 set mim_wire 0.5
+set mim_clearance 2.0
 
 set nfet sky130_fd_pr__nfet_01v8
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
@@ -123,9 +128,43 @@ proc stub {x y1 y2} {
 }
 
 # Unit descriptions: name, device, finger width, length, fingers, nets of the
-# diffusion strips from left to right, gate net
+# diffusion strips from left to right, gate net or one gate net per finger
 proc fet {name device w l strips gate} {
     return [list $name $device $w $l [expr {[llength $strips] - 1}] $strips $gate]
+}
+
+# Group the fingers into runs on one gate net. A strip on the run's net joins
+# its bar, except a strip that borders another run, whose bar would come too close.
+proc gate_runs {strips gate} {
+    set nf [expr {[llength $strips] - 1}]
+    if {[llength $gate] == 1} {
+        set gate [lrepeat $nf $gate]
+    }
+    set runs {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set net [lindex $gate $j]
+        if {[llength $runs] && [lindex $runs end 0] eq $net} {
+            lset runs end 2 $j
+        } else {
+            lappend runs [list $net $j $j]
+        }
+    }
+    set result {}
+    foreach run $runs {
+        lassign $run net first last
+        set linked {}
+        for {set k $first} {$k <= $last + 1} {incr k} {
+            if {[lindex $strips $k] ne $net} {
+                continue
+            }
+            if {($k == $first && $k > 0) || ($k == $last + 1 && $k < $nf)} {
+                continue
+            }
+            lappend linked $k
+        }
+        lappend result [list $net $first $last $linked]
+    }
+    return $result
 }
 
 proc dummy {name device w l rail {fingers 1}} {
@@ -319,21 +358,35 @@ foreach {name drain source gate} {
 }
 lappend row_loads [dummy XDl1 {*}$vss_dummy_ref]
 
-# Replica fingers, the M3 pair below and the M2 pair above. The M3 fingers
-# sit on rmid as the core's do, in an isolated p-well.
+# Replica and boost fingers at the core's finger width, the M3 group left of
+# the M2 group in one row, each group in one diffusion. The odd drain of the
+# replica finger and of the boost fingers each end the diffusion against a
+# dummy shorted to that drain, so every finger has a neighbour on both sides
+# as in the core. The M3 group sits on rmid as the core's does, in an
+# isolated p-well.
 set replica_fingers [expr {round($replica_w / double($replica_finger_w))}]
 set replica_boost_fingers [expr {round($replica_boost_units * $replica_boost_w / double($replica_finger_w))}]
-proc replica_row {device body top bottom gate main boost} {
+proc replica_row {name device replica_drain replica_gate boost_drain gate} {
     global replica_finger_w replica_l replica_fingers replica_boost_fingers
-    return [list \
-        [dummy ${main}_dl $device $replica_finger_w $replica_l $body] \
-        [fet $main $device $replica_finger_w $replica_l [alternate $top rmid $replica_fingers] $gate] \
-        [dummy ${main}_dr $device $replica_finger_w $replica_l $body] \
-        [fet $boost $device $replica_finger_w $replica_l [alternate $bottom rmid $replica_boost_fingers] $gate] \
-        [dummy ${boost}_d $device $replica_finger_w $replica_l $body]]
+    set strips [list $replica_drain $replica_drain]
+    set gates [list $replica_gate]
+    for {set k 0} {$k < $replica_fingers} {incr k} {
+        lappend strips [expr {$k % 2 ? $replica_drain : "rmid"}]
+        lappend gates $gate
+    }
+    if {[lindex $strips end] ne "rmid"} {
+        error "$name: the replica fingers must end on rmid"
+    }
+    for {set k 1} {$k <= $replica_boost_fingers} {incr k} {
+        lappend strips [expr {$k % 2 ? $boost_drain : "rmid"}]
+        lappend gates $gate
+    }
+    lappend strips [lindex $strips end]
+    lappend gates [lindex $strips end]
+    return [list [fet $name $device $replica_finger_w $replica_l $strips $gates]]
 }
-set row_replica_n [replica_row $nfet_lvt rmid vb3 d3b vb3 XM3r XM3rb]
-set row_replica_p [replica_row $pfet_lvt rmid rbot d2b vb2 XM2r XM2rb]
+set row_replica_n [replica_row XM3r $nfet_lvt vb3 vb3 d3b vb3]
+set row_replica_p [replica_row XM2r $pfet_lvt rbot rbot d2b vb2]
 
 # 5T OTA inputs and window units, common centroid in the tail5 well
 set row_inputs [list [dummy XDi0 $pfet_lvt $input_w $input_l tail5]]
@@ -428,23 +481,22 @@ set row_divider_bottom [list [fet XMvr2 $pfet_lvt $divider_w $divider_l {vref vm
 
 # Rows bottom up, each a list of groups of one body net
 set rows [list \
-    [list [list vss $row_logic_n]] \
+    [list [list vdd $row_logic_p]] \
+    [list [list vss $row_logic_n] [list n4b $row_copies_n4b]] \
     [list [list vss [concat $row_sinks $row_m5]]]]
 foreach units $rows_reference {
     lappend rows [list [list vss $units]]
 }
 lappend rows [list [list vss $row_loads]]
-lappend rows [list [list rmid $row_replica_n]]
-lappend rows [list [list rmid $row_replica_p]]
+lappend rows [list [list rmid $row_replica_n] [list rmid $row_replica_p]]
 lappend rows [list [list tail5 $row_inputs]]
 foreach units $rows_mirror {
     lappend rows [list [list vdd $units]]
 }
 lappend rows [list [list vdd $row_boost]]
 lappend rows [list [list vdd $row_top_boost]]
-lappend rows [list [list vdd $row_logic_p] [list n4 $row_copies_n4] \
-    [list stop $row_copies_stop] [list n4b $row_copies_n4b]]
-lappend rows [list [list vtop $row_divider_top] [list vref $row_divider_bottom]]
+lappend rows [list [list vtop $row_divider_top] [list vref $row_divider_bottom] \
+    [list n4 $row_copies_n4] [list stop $row_copies_stop]]
 
 puts "gaivo_bias: measuring the devices"
 foreach row $rows {
@@ -479,25 +531,6 @@ proc net_class {net} {
     return [expr {$net in $::rail_nets ? 1 : 2}]
 }
 
-# Order the nets of a channel by class, with a gap after the switching ones
-proc by_class {nets} {
-    set ordered {}
-    foreach net $nets {
-        lappend ordered [list [net_class $net] $net]
-    }
-    set result {}
-    set previous ""
-    foreach entry [lsort -index 1 [lsort -integer -index 0 $ordered]] {
-        lassign $entry class net
-        if {$previous eq "0" && $class != 0} {
-            lappend result ""
-        }
-        lappend result $net
-        set previous $class
-    }
-    return $result
-}
-
 puts "gaivo_bias: placing the rows"
 
 # Place each row from the left: tap, units, tap for every group, with a tap
@@ -511,6 +544,8 @@ proc place_row {row x0} {
     set wells {}
     set terminals {}
     set first 1
+    set deep_end ""
+    set well_end ""
     foreach group $row {
         lassign $group body units
         set polarity [expr {[string match *pfet* [lindex $units 0 1]] ? "p" : "n"}]
@@ -520,6 +555,14 @@ proc place_row {row x0} {
             set x [expr {$x + $::group_gap - $::unit_gap}]
         }
         set first 0
+
+        # Keep a well beside a deep n-well in the same row 4.5 um from it
+        if {$polarity eq "p" && $deep_end ne ""} {
+            set x [expr {max($x, $deep_end + $::deep_space + $::well_margin)}]
+        }
+        if {$isolated && $well_end ne ""} {
+            set x [expr {max($x, $well_end + $::deep_space - $::ring_outside)}]
+        }
         if {$isolated} {
             set deep_x1 [expr {$x + $::ring_outside}]
             set ring_x [expr {$deep_x1 + ($::ring_inside - $::ring_outside) / 2}]
@@ -541,8 +584,12 @@ proc place_row {row x0} {
                 lappend terminals [list strip $net [expr {$x + [dict get $shape strip] + $k * [dict get $shape pitch]}]]
                 incr k
             }
-            if {$gate ni $strips} {
-                lappend terminals [list gate $gate [expr {$x + [dict get $shape gate]}]]
+            foreach run [gate_runs $strips $gate] {
+                lassign $run net first last linked
+                if {![llength $linked]} {
+                    set bar [expr {([dict get $shape gate_bottom] + [dict get $shape gate_top]) / 2 - [dict get $shape diff_bottom]}]
+                    lappend terminals [list gate $net [expr {$x + [dict get $shape gate] + $first * [dict get $shape pitch]}] $bar]
+                }
             }
             set x [expr {$x + [dict get $shape width] + $::unit_gap}]
         }
@@ -557,43 +604,49 @@ proc place_row {row x0} {
             lappend placed [list tap vdd nsd $ring_x ring]
             lappend terminals [list strip vdd $ring_x]
             lappend wells [list $body deep $deep_x1 $deep_x2]
+            set deep_end $deep_x2
             set x [expr {$deep_x2 + $::ring_outside}]
         } elseif {$polarity eq "p"} {
             lappend wells [list $body nwell $group_x $x]
+            set well_end [expr {$x + $::well_margin}]
         }
     }
     return [list $placed $wells $terminals $x]
 }
 
-# Place every row at zero first, so the bus can be sized before anything is drawn
+# Place every row at zero first, so the columns can be placed before anything
+# is drawn
 set row_count [llength $rows]
 for {set r 0} {$r < $row_count} {incr r} {
-    lassign [place_row [lindex $rows $r] 0] row_placed($r) row_wells($r) row_terminals($r)
+    lassign [place_row [lindex $rows $r] 0] row_placed($r) row_wells($r) row_terminals($r) row_width($r)
 }
 
-# Collect the nets of each channel: gates of the row below, strips of the row above
+# Collect the nets of each channel, gates of the row below and strips of the
+# row above, with the x of every stub
 for {set c 0} {$c <= $row_count} {incr c} {
     set lower($c) {}
     set upper($c) {}
 }
 for {set r 0} {$r < $row_count} {incr r} {
     foreach terminal $row_terminals($r) {
-        lassign $terminal kind net
+        lassign $terminal kind net x
         if {$kind eq "gate"} {
+            set key [expr {$r + 1}],lower,$net
             lappend lower([expr {$r + 1}]) $net
         } else {
+            set key $r,upper,$net
             lappend upper($r) $net
         }
+        lappend stub_x($key) $x
     }
 }
 set track_count {}
 for {set c 0} {$c <= $row_count} {incr c} {
-    set lower($c) [by_class [lsort -unique $lower($c)]]
-    set upper($c) [by_class [lsort -unique $upper($c)]]
+    set lower($c) [lsort -unique $lower($c)]
+    set upper($c) [lsort -unique $upper($c)]
     foreach net [concat $lower($c) $upper($c)] {
-        if {$net ne ""} {
-            dict incr track_count $net
-        }
+        dict incr track_count $net
+        dict lappend channels_of $net $c
     }
 }
 
@@ -605,10 +658,181 @@ foreach net [lsort [dict keys $track_count]] {
     }
 }
 
+# The capacitor wires of vss, vref and vrep count as tracks in the first channel
+foreach net {vss vref vrep} {
+    dict lappend channels_of $net 0
+}
+foreach net $column_nets {
+    set channels [lsort -integer [dict get $channels_of $net]]
+    set reach($net) [list [lindex $channels 0] [lindex $channels end]]
+}
+
+proc overlaps {first second} {
+    lassign $first a b
+    lassign $second c d
+    return [expr {$a <= $d && $c <= $b}]
+}
+
+# Switching nets that leave the two logic rows take a bus at the left edge,
+# packed by the channels they reach, and the two rails the next slots, as a
+# shield between them and the bias lines.
+set logic_channels 2
+set slot_ends {}
+foreach net [lsort -command {apply {{a b} {
+    expr {[lindex $::reach($a) 0] - [lindex $::reach($b) 0]}}}} $column_nets] {
+    lassign $reach($net) low high
+    if {[net_class $net] != 0 || $high <= $logic_channels} {
+        continue
+    }
+    set slot 0
+    while {$slot < [llength $slot_ends] && [lindex $slot_ends $slot] >= $low} {
+        incr slot
+    }
+    if {$slot == [llength $slot_ends]} {
+        lappend slot_ends $high
+    } else {
+        lset slot_ends $slot $high
+    }
+    set column_x($net) [expr {$column_width / 2 + $slot * $column_pitch}]
+}
+set slot_count [llength $slot_ends]
+foreach net $rail_nets {
+    set column_x($net) [expr {$column_width / 2 + $slot_count * $column_pitch}]
+    incr slot_count
+}
+set content_x [expr {$slot_count * $column_pitch + 1.0}]
+
+# The capacitors sit over the first row, whose logic needs no matching, right
+# of its devices, with the bottom-plate wire under them and the second
+# top-plate wire above.
+set vss_wire_y [expr {$mim_wire / 2 + 0.3}]
+set mim_y [expr {$vss_wire_y + $mim_wire / 2 + 1.0}]
+set vrep_wire_y [expr {$mim_y + $mim_height + $mim_gap / 2}]
+set mim_top [expr {$vrep_wire_y + $mim_wire / 2}]
+set mim_left [expr {$content_x + $row_width(0) + $mim_clearance}]
+set mim_right [expr {$mim_left + 2 * $mim_width + $mim_gap}]
+
+# Place every other column over the rows in the free slot nearest the middle
+# of its stubs, longest first. A column that reaches either channel beside the
+# capacitors stays left of them, because their bottom plates are on m3. A
+# switching column and a bias column never take neighbouring slots over the
+# same channels.
+set content_width $mim_right
+for {set r 0} {$r < $row_count} {incr r} {
+    set content_width [expr {max($content_width, $content_x + $row_width($r))}]
+}
+set first_slot $slot_count
+set last_slot [expr {int(($content_width - $column_width / 2) / $column_pitch)}]
+set placed_nets {}
+foreach net $column_nets {
+    if {![info exists column_x($net)]} {
+        lassign $reach($net) low high
+        lappend placed_nets [list $net [expr {$high - $low}]]
+    }
+}
+array set taken {}
+foreach entry [lsort -integer -decreasing -index 1 $placed_nets] {
+    set net [lindex $entry 0]
+    set class [net_class $net]
+    set points {}
+    foreach key [array names stub_x *,$net] {
+        foreach x $stub_x($key) {
+            lappend points [expr {$content_x + $x}]
+        }
+    }
+    set points [lsort -real $points]
+    set middle [lindex $points [expr {[llength $points] / 2}]]
+    set limit $last_slot
+    if {[lindex $reach($net) 0] <= 1} {
+        set limit [expr {int(($mim_left - $mim_clearance - $column_width / 2) / $column_pitch)}]
+    }
+    set best ""
+    for {set slot $first_slot} {$slot <= $limit} {incr slot} {
+        set free 1
+        foreach neighbour [list $slot [expr {$slot - 1}] [expr {$slot + 1}]] {
+            if {![info exists taken($neighbour)]} {
+                continue
+            }
+            foreach other $taken($neighbour) {
+                if {![overlaps $reach($net) $reach($other)]} {
+                    continue
+                }
+                if {$neighbour == $slot || [net_class $other] != $class} {
+                    set free 0
+                }
+            }
+        }
+        if {!$free} {
+            continue
+        }
+        set distance [expr {abs($column_width / 2 + $slot * $column_pitch - $middle)}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $slot
+            set best_distance $distance
+        }
+    }
+    if {$best eq ""} {
+        error "no free slot for the column of $net"
+    }
+    lappend taken($best) $net
+    set column_x($net) [expr {$column_width / 2 + $best * $column_pitch}]
+}
+
+# Pack the tracks of each channel into levels, each track running from its
+# stubs to its column. Switching nets take the lowest levels, then a free
+# level, then the rails and bias lines.
+proc pack_levels {spans} {
+    set level_ends {}
+    set result {}
+    foreach entry [lsort -real -index 1 $spans] {
+        lassign $entry net low high
+        set level 0
+        while {$level < [llength $level_ends] && [lindex $level_ends $level] > $low - $::track_spacing} {
+            incr level
+        }
+        if {$level == [llength $level_ends]} {
+            lappend level_ends $high
+        } else {
+            lset level_ends $level $high
+        }
+        lappend result $net $level
+    }
+    return [list [llength $level_ends] $result]
+}
+for {set c 0} {$c <= $row_count} {incr c} {
+    foreach section {lower upper} {
+        set spans(0) {}
+        set spans(2) {}
+        foreach net [set ${section}($c)] {
+            set xs {}
+            foreach x $stub_x($c,$section,$net) {
+                lappend xs [expr {$content_x + $x}]
+            }
+            if {[info exists column_x($net)]} {
+                lappend xs $column_x($net)
+            }
+            set xs [lsort -real $xs]
+            set class [expr {[net_class $net] ? 2 : 0}]
+            lappend spans($class) [list $net [lindex $xs 0] [lindex $xs end]]
+        }
+        lassign [pack_levels $spans(0)] switching_levels placed
+        lassign [pack_levels $spans(2)] bias_levels bias_placed
+        set offset [expr {$switching_levels && $bias_levels ? $switching_levels + 1 : $switching_levels}]
+        foreach {net level} $bias_placed {
+            lappend placed $net [expr {$level + $offset}]
+        }
+        set levels($c,$section) [expr {$offset + $bias_levels}]
+        foreach {net level} $placed {
+            set track_level($c,$section,$net) $level
+        }
+    }
+}
+
 # Stack the channels and rows bottom up
 proc row_extent {placed} {
     set below 0
     set above $::tap_height
+    set narrowest ""
     foreach item $placed {
         lassign $item kind unit
         if {$kind ne "unit"} {
@@ -618,53 +842,97 @@ proc row_extent {placed} {
         set shape [measure $device $w $l $nf]
         set below [expr {max($below, [dict get $shape diff_bottom])}]
         set above [expr {max($above, [dict get $shape height] - [dict get $shape diff_bottom])}]
+        set narrowest [expr {$narrowest eq "" ? $w : min($narrowest, $w)}]
     }
-    return [list [expr {$below + $::tap_strip_gap + $::tap_width}] $above]
+    return [list [expr {$below + $::tap_strip_gap + $::tap_width}] $above $narrowest]
 }
 
-# The capacitors sit over the first row, whose logic needs no matching, with
-# the bottom-plate wire under them and the second top-plate wire above.
-set vss_wire_y [expr {$mim_wire / 2 + 0.3}]
-set mim_y [expr {$vss_wire_y + $mim_wire / 2 + 1.0}]
-set vrep_wire_y [expr {$mim_y + $mim_height + $mim_gap / 2}]
-set mim_top [expr {$vrep_wire_y + $mim_wire / 2}]
+# A row whose gate tracks fit one level, with every gate bar at one height,
+# carries that level along its bars.
+for {set r 0} {$r < $row_count} {incr r} {
+    set bars {}
+    foreach terminal $row_terminals($r) {
+        lassign $terminal kind net x bar
+        if {$kind eq "gate"} {
+            lappend bars [format %.3f $bar]
+        }
+    }
+    set bars [lsort -unique $bars]
+    if {$levels([expr {$r + 1}],lower) == 1 && [llength $bars] == 1} {
+        set bar_level($r) $bars
+    }
+}
 
 set y 0.0
 set previous_top ""
 for {set c 0} {$c <= $row_count} {incr c} {
-    set cursor [expr {$y + $row_clearance - $track_pitch}]
-    foreach net $lower($c) {
-        set cursor [expr {$cursor + $track_pitch}]
-        if {$net ne ""} {
-            set track_y($c,lower,$net) $cursor
+    set lower_levels $levels($c,lower)
+    if {$c > 0 && [info exists bar_level([expr {$c - 1}])]} {
+        foreach net $lower($c) {
+            set track_y($c,lower,$net) [expr {$row_base([expr {$c - 1}]) + $bar_level([expr {$c - 1}])}]
         }
+        set lower_levels 0
     }
-    if {[llength $lower($c)] && [llength $upper($c)]} {
-        set cursor [expr {$cursor + $track_pitch}]
+    set lower_y [expr {$y + $row_clearance}]
+    set upper_y [expr {$lower_y + $lower_levels * $track_pitch}]
+    if {$lower_levels && $levels($c,upper)} {
+        set upper_y [expr {$upper_y + $track_pitch}]
     }
     foreach net $upper($c) {
-        set cursor [expr {$cursor + $track_pitch}]
-        if {$net ne ""} {
-            set track_y($c,upper,$net) $cursor
+        set track_y($c,upper,$net) [expr {$upper_y + $track_level($c,upper,$net) * $track_pitch}]
+    }
+    if {$lower_levels} {
+        foreach net $lower($c) {
+            set track_y($c,lower,$net) [expr {$lower_y + $track_level($c,lower,$net) * $track_pitch}]
         }
     }
-    set y [expr {$cursor + $row_clearance}]
+    set y [expr {$upper_y + max(0, $levels($c,upper) - 1) * $track_pitch + $row_clearance}]
+    if {!$lower_levels && !$levels($c,upper)} {
+        set y [expr {$y - $row_clearance}]
+    }
     if {$c == $row_count} {
         break
     }
 
+    # Let the strip tracks run on under the row, over its tap strip and as far
+    # up its narrowest diffusion as a via still lands on the strip. The gate
+    # tracks stay below the row, clear of its taps.
+    lassign [row_extent $row_placed($c)] below above narrowest
+    if {$levels($c,upper)} {
+        set top_track [expr {$upper_y + ($levels($c,upper) - 1) * $track_pitch}]
+        set under_row [expr {$below + $narrowest - $strip_via_margin}]
+        if {[info exists bar_level($c)]} {
+            set under_row [expr {min($under_row, $below + $bar_level($c) - $track_pitch)}]
+        }
+        set y [expr {$top_track - $under_row}]
+        if {$lower_levels} {
+            set y [expr {max($y, $upper_y - $track_pitch + $row_clearance)}]
+        }
+        set y [expr {max($y, $lower_y - $row_clearance)}]
+    }
+
     # Keep wells of different nets apart across the channel, and other wells
-    # further from a deep n-well
+    # further from a deep n-well. Rows on one body come as close as their
+    # tracks allow.
     set deep [expr {"deep" in [lmap well $row_wells($c) {lindex $well 1}]}]
+    set bodies [lsort -unique [lmap well $row_wells($c) {lindex $well 0}]]
     if {$previous_top ne ""} {
-        set gap [expr {$deep ? $deep_clearance_below : $previous_gap}]
+        if {$deep} {
+            set gap $deep_clearance_below
+        } elseif {$previous_deep} {
+            set gap $deep_clearance_above
+        } elseif {$bodies eq $previous_bodies} {
+            set gap $row_gap
+        } else {
+            set gap $well_clearance
+        }
         set y [expr {max($y, $previous_top + $gap)}]
     }
     if {$c == 1} {
         set y [expr {max($y, $mim_top + 1.0)}]
     }
-    set previous_gap [expr {$deep ? $deep_clearance_above : $well_clearance}]
-    lassign [row_extent $row_placed($c)] below above
+    set previous_deep $deep
+    set previous_bodies $bodies
     set row_bottom($c) $y
     set row_base($c) [expr {$y + $below}]
     set row_top($c) [expr {$row_base($c) + $above}]
@@ -672,9 +940,6 @@ for {set c 0} {$c <= $row_count} {incr c} {
     set previous_top $y
 }
 
-# Pack the columns into the bus, left to right, sharing an x where their
-# spans leave at least a micron between them. Switching nets take the left
-# slots, the rails the middle ones and the bias lines the right.
 foreach key [array names track_y] {
     set net [lindex [split $key ,] 2]
     if {$net in $column_nets} {
@@ -685,39 +950,8 @@ set vref_wire_y [expr {$mim_y + $mim_height / 2}]
 foreach {net point} [list vss $vss_wire_y vref $vref_wire_y vrep $vrep_wire_y] {
     lappend column_ends($net) $point
 }
-set spans {}
-foreach net $column_nets {
-    set points $column_points($net)
-    if {[info exists column_ends($net)]} {
-        lappend points {*}$column_ends($net)
-    }
-    set points [lsort -real $points]
-    lappend spans [list $net [lindex $points 0] [lindex $points end]]
-}
-set slot_count 0
-foreach class {0 1 2} {
-    set slot_ends {}
-    foreach entry [lsort -real -index 1 $spans] {
-        lassign $entry net low high
-        if {[net_class $net] != $class} {
-            continue
-        }
-        set slot 0
-        while {$slot < [llength $slot_ends] && [lindex $slot_ends $slot] > $low - 1.0} {
-            incr slot
-        }
-        if {$slot == [llength $slot_ends]} {
-            lappend slot_ends $high
-        } else {
-            lset slot_ends $slot $high
-        }
-        set column_x($net) [expr {$column_width / 2 + ($slot_count + $slot) * $column_pitch}]
-    }
-    incr slot_count [llength $slot_ends]
-}
-set content_x [expr {$slot_count * $column_pitch + 1.0}]
 
-puts "gaivo_bias: drawing [llength $column_nets] columns in $slot_count slots and $row_count rows"
+puts "gaivo_bias: drawing [llength $column_nets] columns and $row_count rows"
 
 # Draw the units and taps of each row
 set stubs {}
@@ -761,28 +995,33 @@ for {set r 0} {$r < $row_count} {incr r} {
         # block's GDS
         cellname rename [instance list celldef $name] ${cell}_$name
 
-        # Bar across the gate pads, and a link from each strip on the gate net
+        # Bar across the gate pads of each run, and a link from each strip on its net
         set pitch [dict get $shape pitch]
         set gate_x [expr {$x + [dict get $shape gate]}]
-        set bar_x1 [expr {$gate_x - [dict get $shape pad_half]}]
-        set bar_x2 [expr {$gate_x + ($nf - 1) * $pitch + [dict get $shape pad_half]}]
+        set pad_half [dict get $shape pad_half]
         set gate_bottom [expr {$y + [dict get $shape gate_bottom]}]
         set gate_top [expr {$y + [dict get $shape gate_top]}]
         set diff_top [expr {$y + [dict get $shape diff_top]}]
-        set k 0
-        foreach net $strips {
-            set strip_x [expr {$x + [dict get $shape strip] + $k * $pitch}]
-            if {$net eq $gate} {
+        foreach run [gate_runs $strips $gate] {
+            lassign $run net first last linked
+            set bar_x1 [expr {$gate_x + $first * $pitch - $pad_half}]
+            set bar_x2 [expr {$gate_x + $last * $pitch + $pad_half}]
+            foreach k $linked {
+                set strip_x [expr {$x + [dict get $shape strip] + $k * $pitch}]
                 stub $strip_x [expr {$diff_top - 0.1}] [expr {$gate_bottom + 0.1}]
                 set bar_x1 [expr {min($bar_x1, $strip_x - 0.115)}]
                 set bar_x2 [expr {max($bar_x2, $strip_x + 0.115)}]
             }
+            rect m1 $bar_x1 $gate_bottom $bar_x2 $gate_top
+            if {![llength $linked]} {
+                lappend stubs [list $r gate $net [expr {$gate_x + $first * $pitch}] [expr {$gate_top - 0.1}]]
+            }
+        }
+        set k 0
+        foreach net $strips {
+            set strip_x [expr {$x + [dict get $shape strip] + $k * $pitch}]
             lappend stubs [list $r strip $net $strip_x [expr {$base + 0.1}]]
             incr k
-        }
-        rect m1 $bar_x1 $gate_bottom $bar_x2 $gate_top
-        if {$gate ni $strips} {
-            lappend stubs [list $r gate $gate $gate_x [expr {$gate_top - 0.1}]]
         }
     }
 }
@@ -847,12 +1086,13 @@ foreach item $stubs {
     }
 }
 
-# Draw the m2 tracks, each from its net's column where it has one
+# Draw the m2 tracks, each on to its net's column where it has one
 foreach key [array names span] {
     lassign [split $key ,] c section net
     lassign $span($key) x1 x2
     if {[info exists column_x($net)]} {
-        set x1 $column_x($net)
+        set x1 [expr {min($x1, $column_x($net))}]
+        set x2 [expr {max($x2, $column_x($net))}]
     }
     rect m2 [expr {$x1 - 0.2}] [expr {$track_y($key) - $track_width / 2}] \
         [expr {$x2 + 0.2}] [expr {$track_y($key) + $track_width / 2}]
@@ -862,7 +1102,7 @@ puts "gaivo_bias: placing the capacitors"
 
 # The first top plate leaves at its middle, the second above both. The bottom
 # plates come out on m4 at their right edges and drop to the vss wire.
-set mim_x [expr {$content_x + 1.0}]
+set mim_x $mim_left
 set h [expr {$mim_wire / 2}]
 foreach {name top_net} {XCvref vref XCc vrep} {
     box values [grid $mim_x]um [grid $mim_y]um [grid $mim_x]um [grid $mim_y]um
