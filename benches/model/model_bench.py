@@ -292,19 +292,19 @@ def model_wake(binary, folder, parameter_file, count=WAKE_COUNT, stop=WAKE_STOP)
 
 # transistors
 
-def transistor_wake(folder, env, supply, count=WAKE_COUNT, stop=WAKE_STOP, finals=None):
-    """Return the transistors' wake-up, release and ready times in us and their final common mode and amplitude.
+def settled_finals(folder, env):
+    """Return the settled circuit's output common mode and 5 kHz amplitude."""
+    run_deck("settled_finals", folder, env)
+    return value(folder, "final.txt", "cm_final"), value(folder, "final.txt", "amplitude_final")
 
-    Without finals, the settled copy is placed in the deck and gives them.
-    """
+
+def transistor_wake(folder, env, supply, finals, count=WAKE_COUNT, stop=WAKE_STOP):
+    """Return the transistors' wake-up, release and ready times in us against the settled finals."""
     for path in SEQUENCER_FILES:
         if not path.is_file():
             raise BenchError(f"{path.relative_to(ROOT)} is missing; run make seq-cosim")
-    fields = {"COUNT": str(count), "STOP": f"{stop * 1e6:.6g}u", "FINALS": "1" if finals is None else "0",
-              "SETTLED": f".include {ROOT}/benches/settled.spice" if finals is None else "* no settled copy"}
+    fields = {"COUNT": str(count), "STOP": f"{stop * 1e6:.6g}u"}
     run_deck("wake_tran", folder, env, fields=fields, label=f"wake_tran_{count}")
-    if finals is None:
-        finals = value(folder, "final.txt", "cm_final"), value(folder, "final.txt", "amplitude_final")
     cm_final, amplitude_final = finals
 
     # time the wake-up
@@ -315,7 +315,7 @@ def transistor_wake(folder, env, supply, count=WAKE_COUNT, stop=WAKE_STOP, final
     wake = measure_model.wake_settling_us(time, outp, outn, ENABLE_TIME, WAKE_TONE, cm_final, amplitude_final,
                                           amplitude_tolerance=WAKE_AMPLITUDE_TOLERANCE, cm_tolerance=WAKE_CM_TOLERANCE)
     ready_time = measure_model.first_rise(time, ready, edge, supply / 2)
-    return wake, (release - ENABLE_TIME) * 1e6, (ready_time - ENABLE_TIME) * 1e6, finals
+    return wake, (release - ENABLE_TIME) * 1e6, (ready_time - ENABLE_TIME) * 1e6
 
 
 def relative_error_pct(model, transistors):
@@ -359,15 +359,16 @@ def main():
         edge_lo = upper_edge(binary, folder, parameter_file, 0, gain_lo)
 
         # run the transistors
-        log(f"wake-up on the transistors, count {WAKE_COUNT}, sequencer RTL")
-        wake_tran_us, release_tran_us, ready_tran_us, finals = transistor_wake(folder, env, supply)
+        # The final values come from the settled circuit in a deck of its own,
+        # because a settled copy beside the wake-up doubles its time.
+        log("settled circuit: final common mode and amplitude")
+        finals = settled_finals(folder, env)
         amplitude_tran = finals[1]
-
-        # The settled copy does not depend on the count, so the second run
-        # reuses its final values and leaves it out, which cuts its time to a third.
+        log(f"wake-up on the transistors, count {WAKE_COUNT}, sequencer RTL")
+        wake_tran_us, release_tran_us, ready_tran_us = transistor_wake(folder, env, supply, finals)
         log(f"wake-up on the transistors, count {QUICK_COUNT}, sequencer RTL")
-        quick_tran_us, quick_release_tran_us, _, _ = transistor_wake(folder, env, supply, QUICK_COUNT, QUICK_STOP,
-                                                                     finals)
+        quick_tran_us, quick_release_tran_us, _ = transistor_wake(folder, env, supply, finals, QUICK_COUNT,
+                                                                  QUICK_STOP)
 
         # compare the model with the transistors
         bands = extras["bands"]

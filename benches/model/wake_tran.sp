@@ -8,7 +8,6 @@ model wake: enable from power-down to a settled 5 kHz tone, high range, sequence
 .param count_value=@COUNT@
 .param enable_time=20u
 .include @ROOT@/benches/sequencer.spice
-@SETTLED@
 
 * 1 mVpp 5 kHz tone from the enable edge
 vdiff d 0 dc 0 sin(0 0.5m 5k {enable_time})
@@ -28,16 +27,6 @@ Xload outp outn bench_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* final values from the settled copy, where it is placed
-if @FINALS@
-  echo "wake_tran: settled copy"
-  op
-  let cm_final = (v(outp_settled) + v(outn_settled)) / 2
-  print cm_final > final.txt
-  ac lin 1 5k 5k
-  let amplitude_final = 0.5m * mag(v(outp_settled) - v(outn_settled))
-  print amplitude_final >> final.txt
-end
 echo "wake_tran: count @COUNT@, enable at 20 us"
 save v(d) v(outp) v(outn) v(settle) v(ready)
 tran 0.5u @STOP@ 0 0.5u
