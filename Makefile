@@ -107,6 +107,8 @@ runs: deps lvs
 	$(PYTHON) runs/record.py supply_step_quiet
 	$(PYTHON) runs/record.py thd_lo
 	$(PYTHON) runs/record.py seq_ripple
+	$(PYTHON) runs/record.py thd_hi
+	$(PYTHON) runs/record.py cm_limit
 
 # real-number model against the transistors at typical
 model: deps lvs

@@ -267,8 +267,7 @@ Review of the closed specification
 ----------------------------------
 
 The landed front end was run from a clean clone and stressed at the three
-corners. The findings mended here are below. W2, W3 and W7 to W9 are not
-mended yet.
+corners. The findings mended here are below.
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +323,59 @@ mended yet.
        the cycle that holds the release misses.
      - wake, wake_cm_step and wake_count0 at every corner. runs/wake_phase.txt
        sweeps 36 phases at tt: worst 244.4 us, placed phase 240.6 us. Passes.
+   * - W2
+     - The bias layout drew the M2/M3 replica and its boost copies as 5 um
+       fingers, in another model bin than the core's 10 um fingers, so the
+       extracted common-gate branches carried 39 to 41 % of the side current
+       against 27 to 28 % on the schematic.
+     - medium
+     - The replica and its boost copies are 10 um fingers in one shared
+       diffusion per group, with end dummies, as the core rows are.
+     - The extracted bias holds no 5 um replica finger (signoff extract of
+       gaivo_bias). runs/cg_share.txt gives the common-gate share at every
+       corner on the schematic and extracted (design notes, "Replica fingers
+       in another model bin"). Closed.
+   * - W3
+     - The bottom tail was ten fingers in one shared diffusion against a lone
+       reference finger, and the top tail alike against the CMFB load, so the
+       kit's stress model gave a tail ratio of 11.3 to 11.5 that no extracted
+       run could see.
+     - high
+     - Every tail unit is drawn as its reference is, a lone finger in its own
+       diffusion (sa = sb = 0.29 um). Every mirror of the bias block was read
+       against its reference.
+     - Own rows tail_ratio_drawn and top_tail_ratio in gaivo_ota, on device
+       copies that carry the drawn sa and sb: 9.54 to 9.92 and 19.52 to
+       20.31. The planted fault ota_tail_shared_diffusion puts the old
+       geometry back and fails both rows. Closed.
+   * - W8
+     - A wrong device name typed into the OTA schematic left make typ
+       printing a result with exit 0, because the extracted layout was
+       simulated.
+     - medium
+     - Every make target that simulates the extracted core runs make lvs
+       first, which stops on the first block whose layout and schematic
+       differ.
+     - tests/test_make_checks.py applies the planted case
+       ota_wrong_device.patch to a copy and shows that make typ stops at LVS
+       of gaivo_ota. Closed.
+   * - W9
+     - The bias block was 5.8 times the OTA's area, M1's end dummies hung on
+       the common-gate nodes, M2 to M4 used AABBBBAA rows, a missing PDK
+       was reported as a Magic error, Magic filled the make output, the
+       README mixed the product's pins with gaivo_top's, and the datasheet
+       lacked the lower edge, the low range, the input and output limits and
+       the supply behaviour.
+     - low
+     - The bias block is 2.4 times the OTA (14301 against 5981 um2). M1's end
+       dummies are off devices on vss. The pair rows are AABB with one finger
+       of each side at each end. make names a missing PDK_ROOT, ngspice,
+       magic or signoff, and Magic writes to build/gds/CELL.log. The README
+       has a table for the product's pins and one for gaivo_top's extra
+       pins, and states the output's polarity. The datasheet has the added
+       characteristics.
+     - tests/test_make_checks.py (missing PDK, missing ngspice). The
+       datasheet names the run of each figure. Closed.
 
 Review of the gate-bias watch
 -----------------------------

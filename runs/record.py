@@ -22,6 +22,12 @@ RECORDS = {
                    "output ripple at the clock rate from the sequencer cells, supply through 10 Ohm with 100 pF"),
     "thd_lo": ("runs/records_extracted.toml", "extracted core", [(corner, 0) for corner in CORNERS],
                "distortion of a 5 mVpp 100 Hz tone, harmonics 2 to 5, low range"),
+    "thd_hi": ("runs/records_extracted.toml", "extracted core",
+               [(corner, 0, "input_pp=20m,40m,60m") for corner in CORNERS],
+               "gain, distortion (harmonics 2 to 5) and output swing of a 1 kHz tone of 20 to 60 mVpp, high range"),
+    "cm_limit": ("runs/records_extracted.toml", "extracted core",
+                 [(TYPICAL, 0, "cm_peak=0.2,0.3,0.4")],
+                 "1 kHz gain with 200 to 400 mV peak of 50 Hz input common mode, high range"),
 }
 
 
@@ -38,8 +44,9 @@ def main():
         f"# {about}, {source}, signoff sim with {config}",
     ]
     failed = 0
-    for corner, samples in runs:
+    for corner, samples, *at in runs:
         command = ["signoff", "sim", config, bench, "--corner", corner] + (["--samples", str(samples)] if samples else [])
+        command += ["--at", at[0]] if at else []
         print(f"record: {' '.join(command)}", flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         output = (result.stdout + result.stderr).strip()

@@ -97,15 +97,17 @@ Each target installs the Python packages it uses and builds the sequencer librar
 |---|---|
 | `make build` | the d_cosim library of the sequencer, with Verilator through `ngspice vlnggen` |
 | `make typ` | ac_hi, ac_lo, noise_hi and power_hi at tt_27C_1v80 |
-| `make wake` | power-down, then enable in the high range, with the sequencer RTL |
+| `make wake` | power-down, then enable in the high range, with the sequencer RTL; prints a progress line every 30 s while it simulates |
 | `make corners` | every testbench at every corner, then the 20-seed CMRR run |
-| `make runs` | records the gain 300 µs after a range change, the supply rejection, a supply step with the reference's gate supply held, the distortion and the sequencer cells' output ripple to `runs/` |
-| `make layout` | builds the GDS of the drawn blocks from their Magic scripts in `layout/` |
+| `make runs` | records the gain 300 µs after a range change, the supply rejection, a supply step with the reference's gate supply held, the distortion in both ranges, the gain against a large input common mode and the sequencer cells' output ripple to `runs/` |
+| `make tools` | checks that `$PDK_ROOT` holds sky130A and that ngspice, Magic and `signoff` are on the path, and names what is missing; every build target runs it first |
+| `make layout` | builds the GDS of the drawn blocks from their Magic scripts in `layout/`, with Magic's output in `build/gds/CELL.log` |
+| `make lvs` | LVS of each drawn block against its schematic (`signoff run signoff/CELL.toml --only lvs`); every target that simulates the extracted core runs it first and stops on a mismatch |
 | `make extract` | extracts the drawn blocks, then runs ac_hi, noise_hi and wake at typical with the extracted core |
 | `make layout-plots` | redraws the layout plots in `doc/` from the GDS |
 | `make crossings` | runs the short benches at ten crossing corners and writes `runs/crossings.txt` |
 | `make wake-phases` | runs the wake bench at tt_27C_1v80 with the tone at 36 phases 10° apart and at the phase that the bench places, and writes `runs/wake_phase.txt` |
-| `make model` | runs the model bench at typical and prints the model's and the transistors' wake-up times |
+| `make model` | runs the model bench at typical and prints the model's and the transistors' wake-up times; prints a progress line every 30 s while it simulates |
 | `make records` | records the model's frequency response in both ranges and its wake-up against count 0 to 15 to `runs/` |
 | `make seq` | the sequencer's self-checking bench around the model and its Icarus reset test |
 | `make flow` | runs the sequencer through the stock OpenROAD flow on sky130hd and times it at the slow and fast Liberty corners |
@@ -176,7 +178,7 @@ The real-number model `model/gaivo_model.sv` covers gain, both upper edges and w
 
 The bench `model` derives the parameters at each corner from short block runs of the netlists that the sign-off simulates, runs the model in Icarus Verilog, and runs the transistor wake-up with the sequencer RTL beside it, at count 6 and at count 0. Every wake-up time comes from one measure. The differential output is projected on the 5 kHz tone over one-period windows that start every 0.1 µs from enable, whether `settle` is high or not. The wake-up time is the first point after enable from which every window holds the amplitude within 1 % of its final value and the common mode stays within 1 mV of its final value. The windows are fine enough to resolve how the loop settles after the release, so a model whose transconductance or load is wrong reads a different time.
 
-The final values come from a settled reference, because the end of a wake-up record can still be moving in a wrong model. On the transistors they come from the settled copy in the same deck (operating point and 5 kHz AC). The count-0 run ends at 0.6 ms and reuses them, since the settled copy does not depend on the count. In the model they come from the last period of a 5 ms run, which must agree with the period 1 ms before it within 0.1 % and 0.1 mV, or the bench fails.
+The final values come from a settled reference, because the end of a wake-up record can still be moving in a wrong model. On the transistors they come from a deck of their own that holds only the settled circuit (operating point and 5 kHz AC), and both wake-up runs, at count 6 and at count 0, are judged against them. The count-0 run ends at 0.6 ms. In the model they come from the last period of a 5 ms run, which must agree with the period 1 ms before it within 0.1 % and 0.1 mV, or the bench fails.
 
 | parameter | block run |
 |---|---|
