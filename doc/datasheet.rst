@@ -184,10 +184,10 @@ is valid in the new band.
 =================== ========================== ====================================
 Event               settle                     boost
 =================== ========================== ====================================
-``ready`` rises     falls on edge 3 + S·count  falls on edge 3 + S·(count − 4), or
-                                               on edge 3 when count < 4
+``ready`` rises     falls on edge 3 +          falls on edge 3 + S·(count − 4), or
+                    S·max(count, 4)            on edge 3 when count < 4
 ``range`` changes   rises on edge 3, falls on  rises on edge 3, falls on edge
-                    edge 4 + S·count           4 + S·(count − 4), or on edge 4
+                    edge 4 + S·max(count, 4)   4 + S·(count − 4), or on edge 4
                                                when count < 4
 ``ready`` falls     rises at once              rises at once
 =================== ========================== ====================================
@@ -198,16 +198,29 @@ range and 16 in the low range.
 Layout
 ------
 
-The core is drawn from the PDK's device generators. The capacitor network stays
-on the schematic.
+The core is drawn from the PDK's device generators. The capacitor network, the
+settle switches with the gate-bias watch, and the sequencer are not drawn, so
+their areas in the table are estimates, and so is the total. The drawn areas are
+the ``area_um2`` figures of the blocks' own sign-off runs.
 
-============ ================================ ====================
-Block        Size                             Area
-============ ================================ ====================
-gaivo_ota    54.4 µm × 109.9 µm               5981 µm²
-gaivo_bias   120.6 µm × 118.6 µm              14301 µm²
-gaivo_cmfb   35.7 µm × 22.2 µm                792 µm²
-============ ================================ ====================
+============ ================================ ==================== ==========
+Block        Size                             Area                 Source
+============ ================================ ==================== ==========
+gaivo_ota    54.4 µm × 109.9 µm               5981 µm²             drawn
+gaivo_bias   120.6 µm × 118.6 µm              14301 µm²            drawn
+gaivo_cmfb   35.7 µm × 22.2 µm                792 µm²              drawn
+gaivo_capnet                                  about 27000 µm²      estimate
+gaivo_settle                                  about 7400 µm²       estimate
+gaivo_seq    60 µm × 60 µm                    3600 µm²             flow die
+Total                                         about 59000 µm²      estimate
+============ ================================ ==================== ==========
+
+The capacitor network holds 172 MIM units (20746 µm² of plate), estimated at a
+1.3 µm spacing and 10 % for wiring. The settle block is estimated from its five
+20 µm by 20 µm decoupling gates at 1.3 times their diffusion, its 116 small
+devices at the device density of the drawn bias block (16 %), and its two MIM
+capacitors beside them. The sequencer's area is the die of the stock flow run,
+which holds 988 µm² of cells.
 
 .. image:: gaivo_ota_layout.png
 

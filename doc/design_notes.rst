@@ -652,3 +652,22 @@ and n4b to vss in LVS, so a column that reaches either of the first two
 channels stays left of the capacitors. A column via next to a strip via of the
 same net left a 0.11 µm notch between their m2 pads (m2.2), so the tracks are
 now as wide as the via pads (0.38 µm).
+
+Make targets and the drawn blocks
+---------------------------------
+
+A wrong device name typed into ``cells/gaivo_ota.spice`` left ``make typ``
+printing its figures with exit 0, because every target simulates the drawn
+blocks extracted from their GDS and only the blocks' own sign-off ran LVS. A
+missing ``$PDK_ROOT`` gave only "magic stopped early", and Magic's messages made
+up most of what ``make typ`` printed.
+
+Every target that simulates the extracted core now depends on ``make lvs``,
+which runs ``signoff run signoff/CELL.toml --only lvs`` for each drawn block and
+stops with the block's name on the first mismatch. ``make tools`` names a
+``$PDK_ROOT`` that is unset or holds no sky130A and any of ngspice, Magic and
+``signoff`` that is missing, and the layout rule waits for it. Magic writes to
+``build/gds/CELL.log``, which is shown only when the GDS is not written.
+``tests/test_make_checks.py`` applies ``tests/cases/ota_wrong_device.patch`` to
+a copy of the project and shows that ``make typ`` stops at LVS of gaivo_ota
+before any simulation, and that the unpatched copy passes ``make lvs``.
