@@ -10,6 +10,8 @@ cm_wake: 1 kHz gain at the 50 Hz common-mode peak after settle is released at it
 .include benches/supply.spice
 .param count_value=6
 .param enable_time=20u
+* clock stops at 400 us, settle falls near 130 us
+.param clock_pulses=40
 .include benches/sequencer.spice
 
 * 1 mVpp 1 kHz tone, 100 mV peak of 50 Hz common mode whose trough falls at 150 us

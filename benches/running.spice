@@ -3,6 +3,7 @@
 
 .param count_value=6
 .param enable_time=20u
+.param clock_pulses=1e9
 .include benches/sequencer.spice
 
 vdiff d 0 dc 0 sin(0 0.5m 1k 0.5m)

@@ -14,6 +14,7 @@ startup: 1 ms supply ramp from 0 V with en low, then enable, high range
 vdd vdd 0 pwl(0 0 1m {vdd})
 vbench vbench 0 {vdd}
 Xreference vdd vbench ibias bench_reference
+.param clock_pulses=1e9
 .include benches/sequencer.spice
 .include benches/settled.spice
 

@@ -10,6 +10,8 @@ system: 1 kHz gain after wake-up, whole circuit with the sequencer RTL, high ran
 .include benches/supply.spice
 .param count_value=6
 .param enable_time=20u
+* clock stops at 400 us, settle falls near 130 us
+.param clock_pulses=40
 .include benches/sequencer.spice
 
 * 1 mVpp 1 kHz tone from 0.5 ms

@@ -11,6 +11,8 @@ wake: enable from power-down to a settled 5 kHz tone, high range
 .param count_value=6
 .param enable_time=20u
 .param tone_phase=-1
+* clock stops at 300 us, settle falls near 130 us
+.param clock_pulses=30
 .include benches/sequencer.spice
 .include benches/settled.spice
 

@@ -130,9 +130,36 @@ their current until four steps before the release.
 .. image:: wake.png
 
 The plot shows a wake-up with count 6 in the high range at tt_27C_1v80. The
-differential output carries an offset of a few millivolts after the release,
-because settle samples the input at that moment. It decays through the
-pseudo-resistors.
+differential output carries an offset after the release, which decays through
+the pseudo-resistors with the time constant of the lower band edge (about
+0.14 s in the high range).
+
+Offset at the release
+~~~~~~~~~~~~~~~~~~~~~
+
+Every gate node of the OTA is held on its bias line (M1's on the output) until
+settle falls, and then keeps the charge of that moment. Three parts of that
+charge leave an output offset. The figures below are estimates by hand from the
+schematic's capacitances, not simulated figures.
+
+========================== ===================================== ===================
+Source                     Estimate                              Output, differential
+========================== ===================================== ===================
+Input at the release       gain times the differential input at  20 × vin(release),
+                           that moment                           ±10 mV for 1 mVpp
+kT/C of the gate nodes     2.6 pF per gate node, four gates a    0.7 mV rms
+                           side weighted by their gm, over Cf
+Switch charge injection    0.2 fC per minimum transmission gate, under 0.5 mV
+                           20 % of it unmatched between sides
+========================== ===================================== ===================
+
+The input at the release dominates whenever a signal is present, so release the
+front end while the electrodes are quiet if the first samples matter. Each gate
+node sees its own split network of Cs = 2 pF and Cf = 0.1 pF, so a charge error q
+on one gate moves the output by q/Cf weighted by that pair's share of the
+transconductance. kT/C on 2.6 pF is 40 µV rms at a gate, 0.52 mV rms at each
+output with four equal shares, and 0.7 mV rms between the outputs (37 µV rms at
+the input).
 
 The wake-up time is taken at the worst phase of the tone. The cycles of the tone
 run between the input's rising zero crossings. The cycle that holds the release

@@ -7,6 +7,8 @@ model wake: enable from power-down to a settled 5 kHz tone, high range, sequence
 .include @ROOT@/benches/supply.spice
 .param count_value=@COUNT@
 .param enable_time=20u
+* clock stops at 400 us, settle falls near 130 us
+.param clock_pulses=40
 .include @ROOT@/benches/sequencer.spice
 
 * 1 mVpp 5 kHz tone from the enable edge
