@@ -119,6 +119,15 @@ seq-cells:
 crossings: deps build
 	$(PYTHON) runs/crossings.py
 
+# band edges over 100 mismatch seeds at each edge's two worst crossings
+.PHONY: edge-yield cg-share
+edge-yield: deps build
+	$(PYTHON) runs/edge_yield.py $(EDGE_YIELD_FLAGS)
+
+# common-gate share of the side current, schematic against extracted core
+cg-share: deps build
+	$(PYTHON) runs/cg_share.py
+
 # datasheet plots from the whole sign-off run, which make signoff leaves in build/
 plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib

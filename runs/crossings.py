@@ -109,8 +109,8 @@ def is_table_array(value):
     return isinstance(value, list) and value and all(isinstance(item, dict) for item in value)
 
 
-def write_toml(data):
-    lines = ["# Written by runs/crossings.py (make crossings) from signoff/gaivo.toml and its includes; do not edit."]
+def write_toml(data, header="runs/crossings.py (make crossings)"):
+    lines = [f"# Written by {header} from signoff/gaivo.toml and its includes; do not edit."]
     lines += [f"{toml_key(key)} = {toml_value(value)}" for key, value in data.items()
               if not isinstance(value, dict) and not is_table_array(value)]
     for key, value in data.items():
