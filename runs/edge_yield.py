@@ -158,16 +158,22 @@ def cell_sources(folder, cells):
     return found
 
 
+def resolution(text):
+    """Return the step of the last digit of a printed number."""
+    mantissa, _, exponent = text.lower().partition("e")
+    decimals = len(mantissa.partition(".")[2])
+    return 10.0 ** (int(exponent or 0) - decimals)
+
+
 def check_against_printed(stats, spread, label):
     """Fail when the seeds read back disagree with the range and sigma that signoff sim printed."""
     match = re.search(rf"({NUMBER})\.\.({NUMBER})\(sigma ({NUMBER})\)", spread)
     if not match:
         raise EdgeError(f"{label}: cannot read the printed spread '{spread}'")
-    low, high, sigma = (float(text) for text in match.groups())
-    for name, printed, read in (("min", low, stats["min"]), ("max", high, stats["max"]),
-                                ("sigma", sigma, stats["sigma"])):
-        if abs(printed - read) > 2e-3 * max(abs(read), 1e-12) + 1e-9:
-            raise EdgeError(f"{label}: {name} read back as {read:g}, signoff sim printed {printed:g}")
+    for name, text, read in zip(("min", "max", "sigma"), match.groups(),
+                                (stats["min"], stats["max"], stats["sigma"])):
+        if abs(float(text) - read) > 0.51 * resolution(text):
+            raise EdgeError(f"{label}: {name} read back as {read:g}, signoff sim printed {text}")
 
 
 # runs

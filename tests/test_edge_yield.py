@@ -110,6 +110,12 @@ def test_cell_sources_reads_every_run_folder(tmp_path):
 def test_check_against_printed():
     stats = edge_yield.statistics([10.5, 12.0, 13.5], 10.0, 20.0)
     edge_yield.check_against_printed(stats, "f_upper_khz=10.5..13.5(sigma 1.5)", "test")
+
+    # signoff sim prints a few digits, so a rounded figure passes and one a digit off fails
+    rounded = dict(stats, sigma=1.16379)
+    edge_yield.check_against_printed(rounded, "f_upper_khz=10.5..13.5(sigma 1.16)", "test")
+    with pytest.raises(EdgeError):
+        edge_yield.check_against_printed(rounded, "f_upper_khz=10.5..13.5(sigma 1.17)", "test")
     for printed in ("f_upper_khz=10.5..14.5(sigma 1.5)", "f_upper_khz=10.5..13.5(sigma 3)", "f_upper_khz=garbled"):
         with pytest.raises(EdgeError):
             edge_yield.check_against_printed(stats, printed, "test")

@@ -104,6 +104,8 @@ Each target installs the Python packages it uses and builds the sequencer librar
 | `make extract` | extracts the drawn blocks, then runs ac_hi, noise_hi and wake at typical with the extracted core |
 | `make layout-plots` | redraws the layout plots in `doc/` from the GDS |
 | `make crossings` | runs the short benches at ten crossing corners and writes `runs/crossings.txt` |
+| `make edge-yield` | runs ac_hi and ac_lo over 100 mismatch seeds at the two crossings of `runs/crossings.txt` that come nearest each edge's limits, and writes `runs/edge_yield.txt` |
+| `make cg-share` | prints the common-gate branches' share of the side current at the three corners, schematic and extracted core, and writes `runs/cg_share.txt` |
 | `make wake-phases` | runs the wake bench at tt_27C_1v80 with the tone at 36 phases 10° apart and at the phase that the bench places, and writes `runs/wake_phase.txt` |
 | `make model` | runs the model bench at typical and prints the model's and the transistors' wake-up times |
 | `make records` | records the model's frequency response in both ranges and its wake-up against count 0 to 15 to `runs/` |
