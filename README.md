@@ -73,7 +73,7 @@ The plots are drawn by `make plots` from that run (extracted core). The differen
 
 `make crossings` ran the short benches once at ten crossing corners (`runs/crossings.txt`, extracted core) on the circuit before the gate-bias watch and the four-step floor of `count`, and has not been run again since. On that circuit every row held at every crossing. The nominal edges ranged from 12.16 to 16.21 kHz and from 442 to 633 Hz, so each keeps at least 10 % from its limits, and the 20-seed rows that signoff runs beside them stayed within 10.41 to 19.29 kHz and 382 to 703 Hz (the worst seed, sample 18 at ss_70C_1v62, keeps 4 % from the 10 kHz limit). The NEF, a stretch row stated at tt, reads up to 2.66 at ff_0C_1v98.
 
-`make edge-yield` ran both upper edges over 100 mismatch seeds (`runs/edge_yield.txt`, extracted core) at ss_70C_1v62 and ff_0C_1v98, the crossings whose nominal edges lie the fewest 20-seed sigmas from the lower and the upper limits. The high-range edge has a mean of 12.16 kHz and a sigma of 0.73 kHz at ss_70C_1v62, which is 2.95 sigma above 10 kHz, and 16.17 kHz with 1.16 kHz at ff_0C_1v98, 3.29 sigma below 20 kHz. The low-range edge keeps 3.92 sigma at ss_70C_1v62 (mean 441 Hz, sigma 23 Hz) and 3.03 sigma at ff_0C_1v98 (mean 630 Hz, sigma 40 Hz). No seed fell outside the limits.
+`make edge-yield` ran both upper edges over 100 mismatch seeds (`runs/edge_yield.txt`, extracted core) at ss_70C_1v62 and ff_0C_1v98, the crossings whose nominal edges lie the fewest 20-seed sigmas from the lower and the upper limits. The high-range edge has a mean of 12.16 kHz and a sigma of 0.73 kHz at ss_70C_1v62, which is 2.95 sigma above 10 kHz, and 16.17 kHz with 1.16 kHz at ff_0C_1v98, 3.29 sigma below 20 kHz. The low-range edge keeps 3.92 sigma at ss_70C_1v62 (mean 441 Hz, sigma 23 Hz) and 3.03 sigma at ff_0C_1v98 (mean 630 Hz, sigma 40 Hz). No seed fell outside the limits. The same run on the schematic over 20 seeds (`runs/edge_yield_schematic.txt`) puts the low-range edge at ff_0C_1v98 at a mean of 692 Hz with a sigma of 48 Hz, 1.2 sigma below 750 Hz, with 2 of the 20 seeds above it, and the high-range edge there at 1.78 sigma below 20 kHz. The extracted core reads lower edges because its common-gate branches carry more of the side current (below), so a replica that is drawn back to the schematic's share will move both edges toward the schematic's figures.
 
 `make cg-share` (`runs/cg_share.txt`) reads the operating point of the whole circuit in the high range. The common-gate branches carry 27.0 to 27.7 % of the side current on the schematic and 38.7 to 41.2 % with the extracted core at the three corners (M5 carries 98 nA of M1's 244 nA at tt_27C_1v80, extracted).
 
