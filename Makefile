@@ -149,11 +149,11 @@ crossings: deps lvs
 
 # band edges over 100 mismatch seeds at each edge's two worst crossings
 .PHONY: edge-yield cg-share
-edge-yield: deps build
+edge-yield: deps lvs
 	$(PYTHON) runs/edge_yield.py $(EDGE_YIELD_FLAGS)
 
 # common-gate share of the side current, schematic against extracted core
-cg-share: deps build
+cg-share: deps lvs
 	$(PYTHON) runs/cg_share.py
 
 # datasheet plots from the whole sign-off run, which make signoff leaves in build/

@@ -227,6 +227,19 @@ def band(frequency, transfer):
     return float(gain_db[peak]), float(10 ** lower), float(10 ** upper)
 
 
+def stays_low(time, signal, start, level, label):
+    """Fail when signal rises above level anywhere from start to the end of the record."""
+    time = _scale(time, f"{label} time")
+    signal = _signal(signal, label)
+    _same_length(time, signal, label)
+    start = _number(start, f"{label} start")
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"{label}: {start:g} s is not inside the record")
+    high = np.nonzero((time >= start) & (signal > level))[0]
+    if high.size:
+        raise MeasureError(f"{label} is high at {time[high[0]] * 1e3:.4f} ms, after {start * 1e3:.4f} ms")
+
+
 def input_capacitance(frequency, current, voltage, at):
     """Return the capacitance (F) of an input that draws current at voltage, at one frequency."""
     frequency = _scale(frequency, "input frequency")

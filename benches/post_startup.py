@@ -26,12 +26,14 @@ def main():
         enable_time = float(arguments[1])
         finals = [measure.read_value(folder / "final.txt", name)
                   for name in ("mid_final", "cm_final", "current_final")]
-        names = ["mid", "cm", "current"] + (["v(settle)"] if with_release else [])
-        time, signals = measure.read_table(folder / "startup.txt", names)
+        time, signals = measure.read_table(folder / "startup.txt", ["mid", "cm", "current", "v(settle)"])
         tolerances = [VOLTAGE_TOLERANCE, VOLTAGE_TOLERANCE, CURRENT_TOLERANCE * finals[2]]
         start = measure.settling_time(time, signals[:3], finals, tolerances, enable_time, SETTLED_TAIL)
+        supply = measure.corner_value("SIGNOFF_VDD")
+
+        # A restart after the bench clock stops leaves settle high for good.
+        measure.stays_low(time, signals[3], time[-1] - SETTLED_TAIL, supply / 2, "settle")
         if with_release:
-            supply = measure.corner_value("SIGNOFF_VDD")
             release = measure.release_time_us(time, signals[3], enable_time + ENABLE_RISE / 2, supply / 2)
     except (ValueError, measure.MeasureError) as error:
         sys.exit(f"post_startup: {error}")

@@ -19,6 +19,8 @@ def main():
                         help="frequency of another tone on the output to fit beside it, Hz")
     parser.add_argument("--harmonics", type=int, default=0,
                         help="also print the output's distortion up to this harmonic")
+    parser.add_argument("--settle-low", action="store_true",
+                        help="fail when settle is high from the window start to the end of the record")
     arguments = parser.parse_args()
     start, stop, tone = arguments.start, arguments.stop, arguments.tone
     folder = measure.run_folder([arguments.folder] if arguments.folder else [], 0)
@@ -31,6 +33,10 @@ def main():
             raise measure.MeasureError("tone.txt: no tone found")
         if arguments.harmonics:
             distortion = measure.harmonic_distortion(time, vout, tone, start, stop, arguments.harmonics)
+        # A restart after the bench clock stops leaves settle high for good.
+        if arguments.settle_low:
+            time, (settle,) = measure.read_table(folder / "tone.txt", ["v(settle)"])
+            measure.stays_low(time, settle, start, measure.corner_value("SIGNOFF_VDD") / 2, "settle")
     except measure.MeasureError as error:
         sys.exit(f"post_tone: {error}")
     print(f"gain_db = {20 * math.log10(amplitude_out / amplitude_in):.4f}")

@@ -41,13 +41,15 @@ op
 let offset = (v(xdut.rmid) - v(vref)) * 1000
 echo "offset_mv = $&offset"
 
-* Sweep rmid 80 mV either side of vref and find both window edges
+* Sweep rmid 60 mV either side of vref and find both window edges
 * A sense node counts as high above 0.5 V, where the nfet that it drives conducts.
+* The edges lay 25 to 49 mV from vref over 20 seeds at ss and ff, and the sense
+* nodes are linear enough over 2 mV for the interpolated crossing.
 echo "ready_window: sweep"
-let start = v(vref) - 0.08
-let stop = v(vref) + 0.08
+let start = v(vref) - 0.06
+let stop = v(vref) + 0.06
 alter rforce = 1
-dc vforce $&start $&stop 1m
+dc vforce $&start $&stop 2m
 let position = (v(force) - v(vref)) * 1000
 meas dc low_mv find position when v(xdut.sense_a)=0.5 rise=1
 meas dc high_mv find position when v(xdut.sense_b)=0.5 fall=1

@@ -1,9 +1,8 @@
 * GAIVO running front end: enabled at 20 us in the high range, 1 mVpp 1 kHz tone from 0.5 ms
-* The including deck supplies vdd and the reference.
+* The including deck supplies vdd, the reference and clock_pulses.
 
 .param count_value=6
 .param enable_time=20u
-.param clock_pulses=1e9
 .include benches/sequencer.spice
 
 vdiff d 0 dc 0 sin(0 0.5m 1k 0.5m)

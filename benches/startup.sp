@@ -14,7 +14,8 @@ startup: 1 ms supply ramp from 0 V with en low, then enable, high range
 vdd vdd 0 pwl(0 0 1m {vdd})
 vbench vbench 0 {vdd}
 Xreference vdd vbench ibias bench_reference
-.param clock_pulses=1e9
+* clock stops at 1.4 ms, settle falls near 1.17 ms
+.param clock_pulses=140
 .include benches/sequencer.spice
 .include benches/settled.spice
 
@@ -42,11 +43,11 @@ let current_final = -i(vddsettled)
 print mid_final > final.txt
 print cm_final >> final.txt
 print current_final >> final.txt
-save v(xdut.xota.vmid) v(outp) v(outn) i(vdd)
+save v(xdut.xota.vmid) v(outp) v(outn) i(vdd) v(settle)
 tran 1u 1.8m 0 1u
 let mid = v(xdut.xota.vmid)
 let cm = (v(outp) + v(outn)) / 2
 let current = -i(vdd)
-wrdata startup.txt mid cm current
+wrdata startup.txt mid cm current v(settle)
 .endc
 .end

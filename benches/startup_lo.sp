@@ -14,7 +14,8 @@ startup_lo: 1 ms supply ramp from 0 V with en low, then enable, low range
 vdd vdd 0 pwl(0 0 1m {vdd})
 vbench vbench 0 {vdd}
 Xreference vdd vbench ibias bench_reference
-.param clock_pulses=1e9
+* clock stops at 2.8 ms, settle falls by 2.4 ms
+.param clock_pulses=280
 .include benches/sequencer.spice
 .include benches/settled.spice
 
@@ -43,7 +44,7 @@ print mid_final > final.txt
 print cm_final >> final.txt
 print current_final >> final.txt
 save v(xdut.xota.vmid) v(outp) v(outn) i(vdd) v(settle)
-tran 2u 4m 0 2u
+tran 2u 3.2m 0 2u
 let mid = v(xdut.xota.vmid)
 let cm = (v(outp) + v(outn)) / 2
 let current = -i(vdd)

@@ -6,20 +6,20 @@ watch_window: trip levels of the gate-bias watch at ready, high range
 .param boost_end=360u
 .param release=400u
 .param start=500u
-.param ramp=900u
+.param ramp=450u
 .include benches/watch.spice
 
 .control
 set num_threads=1
 echo "watch_window: shift vb3, then vb4, 90 mV up and back and 90 mV down and back against their dummies"
 save v(vdd) v(ready)
-tran 1u 7.7m
+tran 1u 4.1m
 
 * Read each trip on the way out and back
 * The comparators lag a moving line, so ready falls late on the way out and
 * rises early on the way back. The mean of the two shifts is the trip level.
 let start = 500u
-let ramp = 900u
+let ramp = 450u
 meas tran fall_up3 when v(ready)={vdd/2} fall=1
 meas tran rise_up3 when v(ready)={vdd/2} rise=2
 meas tran fall_down3 when v(ready)={vdd/2} fall=2

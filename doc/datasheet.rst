@@ -38,19 +38,30 @@ load capacitor for the low range.
 Pins
 ----
 
-========== ========= ===========================================================
-Pin        Direction Function
-========== ========= ===========================================================
-vdd, vss   supply    1.62 V to 1.98 V
-inp, inn   input     electrode inputs, AC coupled through the input capacitors
-outp, outn output    differential output, common mode VDD/2, for 2 pF each
-ibias      input     50 nA reference current into the IP
-en         input     1 runs, 0 powers down
-range      input     1 selects the 10 kHz band, 0 the 500 Hz band
-clk        input     100 kHz sequencer clock
-count[3:0] input     fast-settle length in steps, at least 4 (a step is 16 cycles in the low range)
-ready      output    the bias has started and vb3 and vb4 sit at the levels the gates hold; releases the sequencer's reset
-========== ========= ===========================================================
+The output is inverted: in the passband, outp − outn = −20 (inp − inn).
+
+========== ========= ================================ =============================================
+Pin        Direction Level                            Function
+========== ========= ================================ =============================================
+vdd, vss   supply    1.62 V to 1.98 V                 supply and ground
+inp, inn   input     DC level within the supply rails electrode inputs, AC coupled through the
+                                                      input capacitors (8.0 pF each at 100 Hz)
+outp, outn output    common mode VDD/2                differential output, for 2 pF each
+ibias      input     50 nA in, pin at 0.55 V (tt)     reference current; tied to vdd inside the IP
+                                                      in power-down
+en         input     CMOS, vss or vdd                 1 runs, 0 powers down
+range      input     CMOS, vss or vdd                 1 selects the 10 kHz band, 0 the 500 Hz band
+clk        input     CMOS, vss or vdd, 50 ns edges    100 kHz sequencer clock
+count[3:0] input     CMOS, vss or vdd                 fast-settle length in steps, at least 4 (a step
+                                                      is 16 cycles in the low range)
+========== ========= ================================ =============================================
+
+Drive the logic inputs to within 0.2 V of the rails. Each enters a CMOS
+inverter, so a level between the rails draws a through current. The sequencer
+meets the analog top level ``gaivo_top`` on four more pins: ``ready`` (out of
+``gaivo_top``, high when the bias has started and vb3 and vb4 sit at the levels
+the gates hold; it releases the sequencer's reset), ``settle``, ``boost`` and the
+sequencer's rail ``vddl``, which is switched off in power-down.
 
 Operating conditions
 --------------------

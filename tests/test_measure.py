@@ -960,11 +960,25 @@ def test_post_startup_time_after_release(tmp_path, release, settled):
 
 
 def test_post_startup_without_release(tmp_path):
-    write_startup_run(tmp_path, settle_column=False)
+    write_startup_run(tmp_path)
     result = run_post_startup(tmp_path, release=False)
     assert result.returncode == 0
     assert "t_release_us" not in result.stdout
     assert float(result.stdout.split("t_start_us = ")[1]) == pytest.approx(350, abs=1.5)
+
+
+@pytest.mark.parametrize("release", [True, False])
+def test_post_startup_restart_at_the_end_fails(tmp_path, release):
+    write_startup_run(tmp_path)
+    lines = (tmp_path / "startup.txt").read_text().splitlines()
+    for index in range(len(lines) - 50, len(lines)):
+        fields = lines[index].split()
+        fields[-1] = "1.8e+00"
+        lines[index] = " ".join(fields)
+    (tmp_path / "startup.txt").write_text("\n".join(lines) + "\n")
+    result = run_post_startup(tmp_path, release=release)
+    assert result.returncode != 0
+    assert "settle is high at 2.95" in result.stderr
 
 
 @pytest.mark.parametrize("damage", ["no_settle", "garbled", "never_released"])
@@ -1106,3 +1120,61 @@ def test_input_capacitance_garbled():
         measure.input_capacitance(frequency, np.ones(50), np.ones(101), 100.0)
     with pytest.raises(measure.MeasureError, match="zero input voltage"):
         measure.input_capacitance(frequency, np.ones(101), np.zeros(101), 100.0)
+
+
+# settle held low after the bench clock stops
+
+def test_stays_low_passes_and_fails():
+    time = np.linspace(0, 1e-3, 1001)
+    settle = np.where(time < 0.2e-3, 1.8, 0.0)
+    measure.stays_low(time, settle, 0.3e-3, 0.9, "settle")
+    with pytest.raises(MeasureError, match=r"settle is high at 0\.10[01]0 ms"):
+        measure.stays_low(time, settle, 0.1e-3, 0.9, "settle")
+    restart = np.where(time > 0.8e-3, 1.8, settle)
+    with pytest.raises(MeasureError, match=r"settle is high at 0\.80[01]0 ms"):
+        measure.stays_low(time, restart, 0.3e-3, 0.9, "settle")
+
+
+def test_stays_low_garbled():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.stays_low(time, np.zeros(11), 2e-3, 0.9, "settle")
+    with pytest.raises(MeasureError):
+        measure.stays_low(time, np.zeros(10), 0.0, 0.9, "settle")
+
+
+def write_tone_run(folder, restart_at=None):
+    time = np.arange(0, 2.5e-3, 2e-6)
+    vin = 0.5e-3 * np.sin(2 * np.pi * 1e3 * time)
+    vout = -10 * vin
+    settle = np.zeros_like(time) if restart_at is None else np.where(time > restart_at, 1.8, 0.0)
+    lines = ["time vin vout v(settle)"] + [f"{a:.9e} {b:.9e} {c:.9e} {d:.9e}"
+                                           for a, b, c, d in zip(time, vin, vout, settle)]
+    (folder / "tone.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("restart_at, fails", [(None, False), (2.2e-3, True), (1.0e-3, False)])
+def test_post_tone_settle_low(tmp_path, restart_at, fails):
+    write_tone_run(tmp_path, restart_at)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post_tone.py"), "1.2e-3", "2.2e-3",
+                             str(tmp_path), "--settle-low"], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin", "SIGNOFF_VDD": "1.8"})
+    print(result.stdout, result.stderr)
+    if restart_at == 1.0e-3:
+        # settle high from 1.0 ms is already high at the window start
+        assert result.returncode != 0
+        return
+    assert (result.returncode != 0) == fails
+    if not fails:
+        assert float(result.stdout.split("gain_db = ")[1]) == pytest.approx(20.0, abs=0.01)
+
+
+def test_post_tone_settle_low_needs_the_column(tmp_path):
+    write_tone_run(tmp_path)
+    text = (tmp_path / "tone.txt").read_text().replace("v(settle)", "v(other)")
+    (tmp_path / "tone.txt").write_text(text)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "post_tone.py"), "1.2e-3", "2.2e-3",
+                             str(tmp_path), "--settle-low"], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin", "SIGNOFF_VDD": "1.8"})
+    assert result.returncode != 0
+    assert "v(settle)" in result.stderr
