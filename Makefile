@@ -109,6 +109,7 @@ runs: deps lvs
 	$(PYTHON) runs/record.py seq_ripple
 	$(PYTHON) runs/record.py thd_hi
 	$(PYTHON) runs/record.py cm_limit
+	$(PYTHON) runs/record.py noise_lo
 
 # real-number model against the transistors at typical
 model: deps lvs

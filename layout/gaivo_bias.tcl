@@ -5,8 +5,8 @@ set ref_w 1
 set ref_l 4
 set mirror_w 1
 set mirror_l 8
-set input_w 1
-set input_l 8
+set input_w 2
+set input_l 16
 set logic_n_w 0.42
 set logic_p_w 0.84
 set logic_l 0.5

@@ -254,7 +254,7 @@ def main():
     parser.add_argument("--schematic", action="store_true", help="simulate the schematic of every block")
     parser.add_argument("--edges", default=",".join(EDGES), help="edge rows, with commas between them")
     parser.add_argument("--corners", help="these corners in place of the two worst crossings of each edge")
-    parser.add_argument("--cores", type=int, default=CORES, choices=range(1, CORES + 1))
+    parser.add_argument("--cores", type=int, default=CORES, choices=range(1, 9))
     parser.add_argument("--report", default=REPORT)
     arguments = parser.parse_args()
     edges = arguments.edges.split(",")
