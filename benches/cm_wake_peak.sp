@@ -11,6 +11,7 @@ cm_wake_peak: 1 kHz gain at the 50 Hz common-mode trough after settle is release
 .param count_value=6
 .param enable_time=20u
 * clock stops at 400 us, settle falls near 130 us
+.param clock_delay=0
 .param clock_pulses=40
 .include benches/sequencer.spice
 

@@ -126,6 +126,11 @@ def read_table(path, names):
     if scale_copy and not np.array_equal(table[:, 0], table[:, 1]):
         raise MeasureError(f"{path}: the second '{header[0]}' column differs from the scale")
 
+    # drop the first of two rows at the same time
+    # ngspice can write its last time point twice, and the later row is the one it kept.
+    if header[0].lower() == "time" and len(table) > 1:
+        table = table[np.append(table[1:, 0] != table[:-1, 0], True)]
+
     # pick the named columns
     selected = []
     for name in names:

@@ -10,6 +10,7 @@ range_change: 1 kHz gain from 300 us after a change from the low to the high ran
 .include benches/supply.spice
 .param count_value=6
 .param change_time=1.5m
+.param clock_delay=0
 .param clock_pulses=1e9
 .include benches/sequencer.spice
 

@@ -17,6 +17,7 @@ Iin gate 0 pwl(0 50n 0.4m 50n 0.42m 0 1.4m 0 1.42m 50n)
 XMout ibias gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * clock stops at 2 ms, the restart after the reference returns releases settle
 * near 1.6 ms
+.param clock_delay=0
 .param clock_pulses=200
 .include benches/running.spice
 

@@ -1,12 +1,13 @@
 * GAIVO testbench clock, count strap and sequencer, count set by count_value
 
-* 100 kHz clock with 50 ns edges through 10 kOhm, for clock_pulses cycles
+* 100 kHz clock with 50 ns edges through 10 kOhm, for clock_pulses cycles from
+* clock_delay
 * Every clock edge costs ngspice about fifteen time steps. Once settle has
 * fallen the RTL holds its outputs and its d_cosim instance draws no current, so
 * a deck that only judges the settled front end stops the clock some hundred
 * microseconds after the release. A restart after that would leave settle high
 * for good and fail the deck's row.
-vclock clock_src 0 pulse(0 {vdd} 2.5u 50n 50n 4.95u 10u {clock_pulses})
+vclock clock_src 0 pulse(0 {vdd} {clock_delay + 2.5u} 50n 50n 4.95u 10u {clock_pulses})
 Rclock clock_src clk 10k
 
 * count strap through 10 kOhm

@@ -15,7 +15,10 @@ vdd vdd 0 pwl(0 0 1m {vdd})
 vbench vbench 0 {vdd}
 Xreference vdd vbench ibias bench_reference
 * clock stops at 1.4 ms, settle falls near 1.17 ms
-.param clock_pulses=140
+* The sequencer is held in reset while en is low, so the clock starts 150 us
+* before enable.
+.param clock_delay=0.9m
+.param clock_pulses=50
 .include benches/sequencer.spice
 .include benches/settled.spice
 

@@ -15,7 +15,10 @@ vdd vdd 0 pwl(0 0 1m {vdd})
 vbench vbench 0 {vdd}
 Xreference vdd vbench ibias bench_reference
 * clock stops at 2.8 ms, settle falls by 2.4 ms
-.param clock_pulses=280
+* The sequencer is held in reset while en is low, so the clock starts 150 us
+* before enable.
+.param clock_delay=0.9m
+.param clock_pulses=190
 .include benches/sequencer.spice
 .include benches/settled.spice
 

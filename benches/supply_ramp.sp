@@ -14,6 +14,7 @@ vdd vdd 0 pwl(0 1.98 0.4m 1.98 10.4m 1.62)
 Ebench vbench 0 vdd 0 1
 Xreference vdd vbench ibias bench_reference
 * clock stops at 11 ms, 0.6 ms after the ramp ends
+.param clock_delay=0
 .param clock_pulses=1100
 .include benches/running.spice
 

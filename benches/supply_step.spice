@@ -11,5 +11,6 @@ vbench_hold vbench_level 0 {quiet_reference * vfrom}
 Ebench vbench vbench_level vdd 0 {1 - quiet_reference}
 Xreference vdd vbench ibias bench_reference
 * clock stops at 1 ms, the restart after the step releases settle near 0.55 ms
+.param clock_delay=0
 .param clock_pulses=100
 .include benches/running.spice

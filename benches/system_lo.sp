@@ -11,6 +11,7 @@ system_lo: 100 Hz gain after wake-up, whole circuit with the sequencer RTL, low 
 .param count_value=6
 .param enable_time=20u
 * clock stops at 1.8 ms, settle falls by 1.33 ms
+.param clock_delay=0
 .param clock_pulses=180
 .include benches/sequencer.spice
 

@@ -12,6 +12,7 @@ wake: enable from power-down to a settled 5 kHz tone, high range
 .param enable_time=20u
 .param tone_phase=-1
 * clock stops at 300 us, settle falls near 130 us
+.param clock_delay=0
 .param clock_pulses=30
 .include benches/sequencer.spice
 .include benches/settled.spice

@@ -13,6 +13,7 @@ wake_cm_step: enable to a settled 5 kHz tone with a 100 mV common-mode step duri
 .param tone_phase=-1
 .param step_time={enable_time + 60u}
 * clock stops at 300 us, settle falls near 130 us
+.param clock_delay=0
 .param clock_pulses=30
 .include benches/sequencer.spice
 .include benches/settled.spice

@@ -118,6 +118,38 @@ simulated figure. The distortion was simulated with nominal devices, whose
 symmetry cancels the even harmonics. It is highest at ff_70C_1v98 (0.013 %) and
 0.0015 % at tt.
 
+Input and output limits
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The input capacitors block DC, so an electrode offset anywhere within the supply
+rails is held across them and never reaches the OTA. A change of that offset
+while the front end runs is an input step, amplified by 20 like any signal, and
+decays with the lower band edge. Keep such a step, together with the signal,
+inside the largest input below, or release fast-settle again by cycling ``en``.
+
+``make runs`` records the distortion against the input's size in the high range
+(``runs/thd_hi.txt``, extracted core, harmonics 2 to 5 of a 1 kHz tone) and in
+the low range (``runs/thd_lo.txt``).
+
+=============================== =================================== ================
+Condition                       Total harmonic distortion           Output
+=============================== =================================== ================
+20 mVpp, 1 kHz, high range      0.014 % (tt) to 0.035 % (ss)        395 mVpp
+40 mVpp, 1 kHz, high range      0.30 % (tt) to 1.03 % (ff)          779 to 791 mVpp
+60 mVpp, 1 kHz, high range      2.2 % (tt) to 3.9 % (ff)            1126 to 1155 mVpp
+5 mVpp, 100 Hz, low range       0.0013 % to 0.013 %                 98 mVpp
+=============================== =================================== ================
+
+The largest input is therefore about 40 mVpp differential, 0.8 Vpp between the
+outputs, where the distortion reaches 1 % at ff_70C_1v98. The gain at 40 mVpp is
+within 0.15 dB of its small-signal value at every corner.
+
+The input common mode may swing with mains interference. The own rows
+cm_range_gain and cm_range_lo_gain hold the gain with 100 mV peak of 50 Hz on
+both inputs at every corner, and ``runs/cm_limit.txt`` (extracted core, tt,
+high range) reads 25.88 dB at 200 mV peak, 25.67 dB at 300 mV peak and 20.75 dB
+at 400 mV peak. Keep the common-mode interference under 300 mV peak.
+
 .. image:: gain.png
 
 .. image:: noise.png
@@ -245,12 +277,12 @@ the ``area_um2`` figures of the blocks' own sign-off runs.
 Block        Size                             Area                 Source
 ============ ================================ ==================== ==========
 gaivo_ota    54.4 µm × 109.9 µm               5981 µm²             drawn
-gaivo_bias   120.6 µm × 118.6 µm              14301 µm²            drawn
+gaivo_bias   166.2 µm × 120.7 µm              20064 µm²            drawn
 gaivo_cmfb   35.7 µm × 22.2 µm                792 µm²              drawn
 gaivo_capnet                                  about 27000 µm²      estimate
 gaivo_settle                                  about 7400 µm²       estimate
 gaivo_seq    60 µm × 60 µm                    3600 µm²             flow die
-Total                                         about 59000 µm²      estimate
+Total                                         about 65000 µm²      estimate
 ============ ================================ ==================== ==========
 
 The capacitor network holds 172 MIM units (20746 µm² of plate), estimated at a

@@ -671,3 +671,19 @@ stops with the block's name on the first mismatch. ``make tools`` names a
 ``tests/test_make_checks.py`` applies ``tests/cases/ota_wrong_device.patch`` to
 a copy of the project and shows that ``make typ`` stops at LVS of gaivo_ota
 before any simulation, and that the unpatched copy passes ``make lvs``.
+
+Ready window margin on the redrawn bias
+---------------------------------------
+
+The bias redraw changed the order of the devices in the extracted netlist, so
+the fixed seeds drew other mismatch. One seed of twenty (sample 14) then left
+the regulated rmid 6.2 mV from the ready window's low edge at ff_70C_1v98 and
+8.9 mV at ss_0C_1v62, against 10 mV for ready_margin (whole signoff run, extracted
+bias). The low-Vt pfet input units of the 5T OTA and the window (1 um by 8 um,
+about 3.9 mV of Vth sigma each) set both the regulated point and the window
+edges. They are now 2 um by 16 um at the same W/L. On the schematic over 20 seeds
+at ss_0C_1v62 and ff_70C_1v98 the margin's sigma fell from 4.2 to 4.6 mV to 2.7
+to 3.5 mV, and its worst from 19.6 to 23.9 mV. With the bias extracted the worst
+of the 40 seeds reads 23.9 mV (``signoff sim signoff/gaivo.toml ready_window
+--corner ff_70C_1v98,ss_0C_1v62 --samples 20``). The larger units took the bias
+block to 166.2 um by 120.7 um (20064 um2), 3.4 times the OTA's area.

@@ -367,7 +367,8 @@ corners. The findings mended here are below.
        lacked the lower edge, the low range, the input and output limits and
        the supply behaviour.
      - low
-     - The bias block is 2.4 times the OTA (14301 against 5981 um2). M1's end
+     - The bias block is 3.4 times the OTA (20064 against 5981 um2), down
+       from 5.8. M1's end
        dummies are off devices on vss. The pair rows are AABB with one finger
        of each side at each end. make names a missing PDK_ROOT, ngspice,
        magic or signoff, and Magic writes to build/gds/CELL.log. The README

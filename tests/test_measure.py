@@ -1178,3 +1178,19 @@ def test_post_tone_settle_low_needs_the_column(tmp_path):
                             env={"PATH": "/usr/bin:/bin", "SIGNOFF_VDD": "1.8"})
     assert result.returncode != 0
     assert "v(settle)" in result.stderr
+
+
+def test_read_table_drops_a_repeated_time_point(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-6 2\n 2e-6 3\n 2e-6 4\n")
+    time, (value,) = measure.read_table(path, ["v(a)"])
+    assert list(time) == [0, 1e-6, 2e-6]
+    assert list(value) == [1, 2, 4]
+
+
+def test_read_table_keeps_a_time_that_runs_back(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text(" time v(a)\n 0 1\n 2e-6 2\n 1e-6 3\n")
+    time, (value,) = measure.read_table(path, ["v(a)"])
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        measure.time_average(time, value, 0, 1e-6)

@@ -8,6 +8,7 @@ model wake: enable from power-down to a settled 5 kHz tone, high range, sequence
 .param count_value=@COUNT@
 .param enable_time=20u
 * clock stops at 400 us, settle falls near 130 us
+.param clock_delay=0
 .param clock_pulses=40
 .include @ROOT@/benches/sequencer.spice
 

@@ -60,7 +60,7 @@ The drawn blocks pass DRC and LVS in their own configurations (`signoff/gaivo_ot
 | block | area | own row |
 |---|---|---|
 | gaivo_ota | 54.4 µm × 109.9 µm (5981 µm²) | bottom-tail mirror ratio, 9.5 to 10.5, on the extracted cell and with the drawn diffusion geometry; top-tail ratio against the CMFB load with the drawn geometry, 19 to 21 |
-| gaivo_bias | 120.6 µm × 118.6 µm (14301 µm²) | replica mid node against vref, ±10 mV; boosted bias lines against their settled values, ≤ 20 mV |
+| gaivo_bias | 166.2 µm × 120.7 µm (20064 µm²) | replica mid node against vref, ±10 mV; boosted bias lines against their settled values, ≤ 20 mV |
 | gaivo_cmfb | 35.7 µm × 22.2 µm (792 µm²) | common-mode detector offset at full swing, ±5 mV |
 
 ![OTA layout](doc/gaivo_ota_layout.png)
