@@ -75,9 +75,14 @@ extract: deps lvs
 layout-plots: layout
 	$(KLAYOUT_PYTHON) doc/layout_plot.py $(LAYOUT_CELLS)
 
-# measurement and sequencer tests
+# measurement and sequencer tests, four test files at a time
 test: deps build
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	@mkdir -p build/tests
+	@ls tests/test_*.py | xargs -P 4 -I {} sh -c \
+		'name=$$(basename {} .py); \
+		if $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/tests/$$name {} > build/tests/$$name.log 2>&1; \
+		then echo "passed: {}, $$(tail -n 1 build/tests/$$name.log)"; \
+		else echo "FAILED: {}"; cat build/tests/$$name.log; exit 1; fi'
 
 # typical corner, both ranges
 typ: deps lvs

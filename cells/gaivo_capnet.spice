@@ -244,14 +244,14 @@ xpr_g4n_gate g4n mid_g4n mid_g4n mid_g4n sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad
 xpr_g4n_line vb4 mid_g4n mid_g4n mid_g4n sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Load the outputs
-* C_hi (5.67 pF) sets the high-range edge near 14 kHz and C_lo (8.8 pF) joins it in
+* C_hi (5.55 pF) sets the high-range edge near 14 kHz and C_lo (8.8 pF) joins it in
 * the low range for about 520 Hz. Both centre the edges between the crossings
 * that lie nearest the limits over 100 seeds (ss_70C_1v62 and ff_0C_1v98).
 * C_lo has its bottom plate on the switch node, so the plate's substrate
 * parasitic is grounded in the low range.
-xchi_p outp vss sky130_fd_pr__cap_mim_m3_1 w=53.25 l=53.25
+xchi_p outp vss sky130_fd_pr__cap_mim_m3_1 w=52.68 l=52.68
 xclo_p outp low_p sky130_fd_pr__cap_mim_m3_1 w=66.34 l=66.34
-xchi_n outn vss sky130_fd_pr__cap_mim_m3_1 w=53.25 l=53.25
+xchi_n outn vss sky130_fd_pr__cap_mim_m3_1 w=52.68 l=52.68
 xclo_n outn low_n sky130_fd_pr__cap_mim_m3_1 w=66.34 l=66.34
 
 * Ground C_lo in the low range

@@ -1,5 +1,6 @@
 """Real-number model against the transistors"""
 
+import concurrent.futures
 import math
 import os
 import re
@@ -318,6 +319,19 @@ def transistor_wake(folder, env, supply, finals, count=WAKE_COUNT, stop=WAKE_STO
     return wake, (release - ENABLE_TIME) * 1e6, (ready_time - ENABLE_TIME) * 1e6
 
 
+def transistor_runs(folder, env, supply):
+    """Return the settled finals and the transistors' wake-ups at count 6 and at count 0."""
+    # The final values come from the settled circuit in a deck of its own,
+    # because a settled copy beside the wake-up doubles its time.
+    log("settled circuit: final common mode and amplitude")
+    finals = settled_finals(folder, env)
+    log(f"wake-up on the transistors, count {WAKE_COUNT}, sequencer RTL")
+    wake = transistor_wake(folder, env, supply, finals)
+    log(f"wake-up on the transistors, count {QUICK_COUNT}, sequencer RTL")
+    quick = transistor_wake(folder, env, supply, finals, QUICK_COUNT, QUICK_STOP)
+    return finals, wake, quick
+
+
 def relative_error_pct(model, transistors):
     """Return the model's figure against the transistors' in percent, positive when the model reads high."""
     if not (math.isfinite(model) and math.isfinite(transistors) and transistors > 0):
@@ -345,30 +359,28 @@ def main():
         write_parameters(parameter_file, parameters, env["SIGNOFF_CORNER"])
         log(f"parameters written to {parameter_file.name}")
 
-        # run the model
-        binary = compile_model(folder)
-        log(f"wake-up in the model, count {WAKE_COUNT}")
-        wake_model_us, release_model_us, ready_model_us, amplitude_model = model_wake(binary, folder, parameter_file)
-        log(f"wake-up in the model, count {QUICK_COUNT}")
-        quick_model_us, quick_release_model_us, _, _ = model_wake(binary, folder, parameter_file, QUICK_COUNT,
-                                                                  QUICK_STOP)
-        log("mid-band gain and upper edges in the model")
-        gain_hi = tone_gain_db(binary, folder, parameter_file, 1, MIDBAND[1], "gain_hi")
-        gain_lo = tone_gain_db(binary, folder, parameter_file, 0, MIDBAND[0], "gain_lo")
-        edge_hi = upper_edge(binary, folder, parameter_file, 1, gain_hi)
-        edge_lo = upper_edge(binary, folder, parameter_file, 0, gain_lo)
+        # run the transistors beside the model
+        # The two share nothing, and the transistor runs are the longer part, so
+        # they take a second core while the model runs in Icarus.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            transistors = pool.submit(transistor_runs, folder, env, supply)
 
-        # run the transistors
-        # The final values come from the settled circuit in a deck of its own,
-        # because a settled copy beside the wake-up doubles its time.
-        log("settled circuit: final common mode and amplitude")
-        finals = settled_finals(folder, env)
+            log(f"wake-up in the model, count {WAKE_COUNT}")
+            binary = compile_model(folder)
+            wake_model_us, release_model_us, ready_model_us, amplitude_model = model_wake(binary, folder,
+                                                                                         parameter_file)
+            log(f"wake-up in the model, count {QUICK_COUNT}")
+            quick_model_us, quick_release_model_us, _, _ = model_wake(binary, folder, parameter_file, QUICK_COUNT,
+                                                                      QUICK_STOP)
+            log("mid-band gain and upper edges in the model")
+            gain_hi = tone_gain_db(binary, folder, parameter_file, 1, MIDBAND[1], "gain_hi")
+            gain_lo = tone_gain_db(binary, folder, parameter_file, 0, MIDBAND[0], "gain_lo")
+            edge_hi = upper_edge(binary, folder, parameter_file, 1, gain_hi)
+            edge_lo = upper_edge(binary, folder, parameter_file, 0, gain_lo)
+
+            finals, (wake_tran_us, release_tran_us, ready_tran_us), (quick_tran_us, quick_release_tran_us, _) = \
+                transistors.result()
         amplitude_tran = finals[1]
-        log(f"wake-up on the transistors, count {WAKE_COUNT}, sequencer RTL")
-        wake_tran_us, release_tran_us, ready_tran_us = transistor_wake(folder, env, supply, finals)
-        log(f"wake-up on the transistors, count {QUICK_COUNT}, sequencer RTL")
-        quick_tran_us, quick_release_tran_us, _ = transistor_wake(folder, env, supply, finals, QUICK_COUNT,
-                                                                  QUICK_STOP)
 
         # compare the model with the transistors
         bands = extras["bands"]
