@@ -71,11 +71,19 @@ Parameter                  Range             Note
 ========================== ================= ===================================
 Supply                     1.62 V to 1.98 V  hold en low until vdd is in range
 Temperature                0 °C to 70 °C
-Reference current          50 nA             from a high-impedance source
+Reference current          50 nA             from a high-impedance source; both
+                                             upper edges scale with it
 Source impedance           10 kΩ per input   electrode model of the testbenches
 Output load                2 pF per output   the ADC
 Clock                      100 kHz
 ========================== ================= ===================================
+
+Both upper band edges follow the reference current. The mismatch runs include
+the testbench reference's own mismatch (a pfet mirror), which alone moves the
+high-range edge by about 6 % per sigma at ss_70C_1v62. Over 100 seeds at the two
+crossings nearest each limit, with that reference, every edge keeps more than
+3 sigma from its limits (``runs/edge_yield.txt``, extracted core). A reference
+with a wider spread narrows that margin in proportion.
 
 Electrical characteristics
 --------------------------
@@ -84,11 +92,33 @@ The table gives the minimum, typical and maximum over the three corners
 tt_27C_1v80, ss_0C_1v62 (res and cap high) and ff_70C_1v98 (res and cap low),
 or the worst, median and best of 20 mismatch seeds where the conditions say so.
 It is written by ``doc/characteristics.py`` from the whole
-``signoff run signoff/gaivo.toml``. Every figure comes from the extracted core
+``signoff run signoff/gaivo.toml`` that ``.ci/run`` made on a clean clone of
+commit b0db8b4. Every figure comes from the extracted core
 (OTA, bias and CMFB) with the capacitor network and the settle switches on the
 schematic, and figures marked "sequencer RTL" run the sequencer through d_cosim.
 
 .. include:: characteristics.rst
+
+The bench figures below have no row of their own. They come from the same run
+(ac_hi, ac_lo and noise_hi, extracted core) or from ``runs/noise_lo.txt``
+(``make runs``, extracted core, recorded with the earlier load capacitors of
+5.2 pF and 7.5 pF, which do not change the operating point or the in-band noise
+materially).
+
+============================== ======================================== ====== ====== ====== =====
+Parameter                      Conditions                               Min    Typ    Max    Unit
+============================== ======================================== ====== ====== ====== =====
+Lower -3 dB frequency          high range                               0.99   1.15   4.16   Hz
+Lower -3 dB frequency          low range                                0.97   1.12   4.10   Hz
+Input capacitance              each input, 100 Hz, high range           6.90   7.96   9.10   pF
+Supply current                 operating point, high range              0.854  0.908  0.989  µA
+Supply current                 operating point, low range               0.112  0.148  0.211  µA
+Input noise                    1 Hz to 500 Hz, low range                5.03   5.37   5.99   µVrms
+ibias pin voltage              50 nA, high range                        0.501  0.554  0.595  V
+Output common mode             high range                               0.812  0.903  0.995  V
+============================== ======================================== ====== ====== ====== =====
+
+The lower edge rises at ff and 70 C because the pseudo-resistors leak more.
 
 Supply rejection and distortion are recorded by ``make runs`` in
 ``runs/psrr.txt`` and ``runs/thd_lo.txt`` (extracted core, ``signoff sim``).
@@ -129,7 +159,8 @@ inside the largest input below, or release fast-settle again by cycling ``en``.
 
 ``make runs`` records the distortion against the input's size in the high range
 (``runs/thd_hi.txt``, extracted core, harmonics 2 to 5 of a 1 kHz tone) and in
-the low range (``runs/thd_lo.txt``).
+the low range (``runs/thd_lo.txt``). Both records, and ``runs/cm_limit.txt`` below, were made
+before the load capacitors were last re-centred (by about 7 % and 17 %).
 
 =============================== =================================== ================
 Condition                       Total harmonic distortion           Output
@@ -164,8 +195,9 @@ range. In power-down the bias, the OTA and the sequencer's rail are off, and the
 front end draws about 1 nA. After ``en`` rises the reference starts the bias,
 and ``ready`` rises once the replica's mid node is inside its window (about
 25 µs after ``en`` in the high range and 270 µs in the low range at tt). With
-count 6, settle falls 103 to 113 µs after ``en`` in the high range over the three
-corners, and 1213 µs (ss) to 1303 µs (ff) after it in the low range. The sequencer then
+count 6, settle falls 112.5 µs after ``en`` in the high range at all three
+corners (wake bench of the run above), and 1213 µs (ss) to 1303 µs (ff) after it
+in the low range (an earlier run, on the bias before its redraw). The sequencer then
 holds fast-settle for ``count`` steps, which shorts each pseudo-resistor so that
 the gates reach their bias at once. ``boost`` runs the bias lines at 16 times
 their current until four steps before the release.
@@ -225,16 +257,43 @@ extracted core and the sequencer RTL, count 6, high range.
 ============ ========== ============ ============= ==============
 Corner       Release    Tone phase   wake          wake_cm_step
 ============ ========== ============ ============= ==============
-tt_27C_1v80  112.54 µs  286.90°      240.61 µs     240.61 µs
-ss_0C_1v62   102.54 µs  305.63°      230.21 µs     230.21 µs
-ff_70C_1v98  112.54 µs  286.76°      240.69 µs     240.69 µs
+tt_27C_1v80  112.54 µs  286.75°      240.69 µs     240.69 µs
+ss_0C_1v62   112.54 µs  287.41°      240.33 µs     240.33 µs
+ff_70C_1v98  112.54 µs  286.71°      240.71 µs     240.71 µs
 ============ ========== ============ ============= ==============
 
 ``make wake-phases`` checks the placement at tt_27C_1v80 against 36 phases 10°
 apart (``runs/wake_phase.txt``, extracted core). The sweep reads 55.2 to
 244.44 µs, and its worst is at 280°, 6.9° before the placed phase. The placed
 phase reads 240.61 µs, 3.83 µs below that sample, because the 20° keeps it
-further from the boundary.
+further from the boundary. The sweep was recorded on the bias before its redraw
+and not repeated since. The table above is the newer figure.
+
+Supply changes and reference loss
+---------------------------------
+
+The gates of M2, M3 and M4 keep the bias-line levels of the last release on
+their capacitors. When a supply change or a lost reference moves vb3 or vb4 away
+from those levels, the gate-bias watch in ``gaivo_settle`` clears ``ready``, the
+sequencer restarts, and fast-settle brings the gates to the new levels about
+90 µs later in the high range (1.0 to 1.7 ms in the low range, whose steps are
+16 cycles). The output is not valid during that time. The watch does not trip on
+input common mode, which moves the gates but not the lines.
+
+The own rows hold the 1 kHz gain 1 to 2 ms after each event, high range, in the
+run named under Electrical characteristics.
+
+================================================= ============= ==================
+Event                                             Corners       Gain after it
+================================================= ============= ==================
+50 mV supply step down in 20 µs                   all three     25.91 to 25.92 dB
+50 mV supply step up in 20 µs                     all three     25.91 dB
+reference current cut for 1 ms, then restored     all three     25.91 to 25.92 dB
+supply ramp from 1.98 to 1.62 V in 10 ms          tt            25.90 dB
+================================================= ============= ==================
+
+Each step runs between the corner's supply and 50 mV toward the middle of the
+range. No row covers a supply step in the low range.
 
 Setting count and switching range
 ---------------------------------

@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was built, with its cause and
-the fix. Figures are from schematic runs of the named bench, unless stated.
+the fix. Figures are from schematic runs of the named bench, unless stated. An
+entry keeps the figures of the circuit it was written on. Later changes moved
+many of them, and the entries whose figures a later change made wrong say so
+with "Superseded". The current figures are in the README and the datasheet.
 
 Narrow PMOS mirror master
 -------------------------
@@ -233,7 +236,10 @@ Extracted core and the band edges
 With the core extracted the high-range edge fell by about 7 % (12.4 kHz at ss
 against 13.2 kHz on the schematic) and the low-range edge by about 9 %. C_hi is
 now 5.2 pF and C_lo 7.5 pF, for 13.7 to 14.3 kHz and 511 to 545 Hz at the three
-corners (ac_hi and ac_lo, extracted core).
+corners (ac_hi and ac_lo, extracted core). Superseded: the fall came from the replica's 5 um
+fingers (see "Replica fingers in another model bin"), and the capacitors are now
+sized for the yield at the crossings (see "Band-edge yield at the worst
+crossings").
 
 Common-mode release at the trough
 ---------------------------------
@@ -645,7 +651,8 @@ follows:
   apart where their tracks allow, against 2 µm before.
 
 The block is now 120.6 µm by 118.6 µm (14301 µm²), 2.4 times the OTA's 5981
-µm² (2.8 times the first OTA drawing's 5168 µm²), with 2252 fF of wiring against 3383 fF (signoff run of gaivo_bias,
+µm² (2.8 times the first OTA drawing's 5168 µm²; superseded by the larger input
+units, see "Ready window margin on the redrawn bias"), with 2252 fF of wiring against 3383 fF (signoff run of gaivo_bias,
 extracted bias). Two faults were met on the way. A column that reached the
 channel beside the capacitors ran over their m3 bottom plates and shorted vbot
 and n4b to vss in LVS, so a column that reaches either of the first two
@@ -687,3 +694,45 @@ to 3.5 mV, and its worst from 19.6 to 23.9 mV. With the bias extracted the worst
 of the 40 seeds reads 23.9 mV (``signoff sim signoff/gaivo.toml ready_window
 --corner ff_70C_1v98,ss_0C_1v62 --samples 20``). The larger units took the bias
 block to 166.2 um by 120.7 um (20064 um2), 3.4 times the OTA's area.
+
+Band-edge yield at the worst crossings
+--------------------------------------
+
+``make edge-yield`` runs both upper edges over 100 seeds at the two crossings
+that lie nearest each edge's limits in ``runs/crossings.txt`` (ss_70C_1v62 and
+ff_0C_1v98 for both edges), with the core extracted. Once the replica was drawn
+in the core's bin, the extracted edges rose to the schematic's, and the run gave
+the high edge 2.49 sigma and the low edge 1.72 sigma below their upper limits at
+ff_0C_1v98, with 1 and 4 of 100 seeds outside. The load capacitors had been sized
+on the extracted core with the replica's share error (see "Extracted core and
+the band edges"), which hid this.
+
+Most of the spread is the bench reference's mismatch. Seeds with mismatch left
+in one group of devices at a time (ac_hi at ss_70C_1v62, schematic, 20 seeds)
+gave 0.72 kHz of the 0.84 kHz sigma from the testbench reference mirror and
+0.53 kHz from the reference diode XMref, each moving every bias current
+together, against 0.12 kHz from the OTA and 0.03 kHz from the replica. The bench
+mirror stands for the tolerance of an external reference, so it stays as it is
+and the datasheet states what it implies. The edges were re-centred instead:
+C_hi went from 5.2 to 5.55 pF and C_lo from 7.5 to 8.8 pF, which puts each edge
+between its two crossings.
+
+============ =========== ===================== ======================
+Edge         Corner      Before (mean, sigma)  After (mean, sigma)
+============ =========== ===================== ======================
+high range   ss_70C_1v62 12.81 kHz, 0.73, 3.83  12.23 kHz, 0.70, 3.19
+high range   ff_0C_1v98  17.08 kHz, 1.17, 2.49  16.35 kHz, 1.12, 3.25
+low range    ss_70C_1v62 472.8 Hz, 23.9, 5.14   426.1 Hz, 21.5, 3.53
+low range    ff_0C_1v98  676.3 Hz, 43.0, 1.72   610.7 Hz, 38.8, 3.59
+============ =========== ===================== ======================
+
+The last figure in each cell is the margin of the mean to the nearer limit in
+sigma. Before is a run of ``make edge-yield`` on the circuit with the redrawn
+replica and the old capacitors, whose record was replaced. Every margin is now over 3 sigma and no seed of the 400 is outside
+(``runs/edge_yield.txt``, extracted core). A first try with C_hi at 5.67 pF left
+the high edge 2.97 sigma above 10 kHz at ss_70C_1v62. Larger nfet mirror units
+(2 um by 8 um) would cut XMref's part by about half, but they change every drawn
+mirror and were not made.
+
+``runs/edge_yield_schematic.txt`` was recorded on the schematic before the
+re-centring and is superseded by ``runs/edge_yield.txt``.

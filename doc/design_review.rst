@@ -267,7 +267,10 @@ Review of the closed specification
 ----------------------------------
 
 The landed front end was run from a clean clone and stressed at the three
-corners. The findings mended here are below.
+corners. The findings mended here are below. The figures in the W1, W4, W5 and W6 rows are
+from the run that closed them, before the redraws of W2 and W3 and the
+re-centring of W7, and are superseded by the README's results (the same rows
+pass there, for example wake 240.7 us and psrr_hi 70.3 dB).
 
 .. list-table::
    :header-rows: 1
@@ -348,6 +351,19 @@ corners. The findings mended here are below.
        copies that carry the drawn sa and sb: 9.54 to 9.92 and 19.52 to
        20.31. The planted fault ota_tail_shared_diffusion puts the old
        geometry back and fails both rows. Closed.
+   * - W7
+     - The band edges kept about 2.3 sigma over mismatch at the crossings,
+       while CI runs the high-edge seed row only at ss_0C_1v62.
+     - medium
+     - make edge-yield runs both edges over 100 seeds at the two crossings
+       nearest each edge's limits and prints each margin in sigma. With the
+       replica redrawn (W2) the low edge kept 1.72 sigma at ff_0C_1v98, so the
+       load capacitors re-centre both edges (C_hi 5.55 pF, C_lo 8.8 pF). The
+       spread is mostly the bench reference's and XMref's, which move every
+       bias current together, and was not narrowed.
+     - runs/edge_yield.txt, extracted core: 3.19 and 3.25 sigma for the high
+       edge, 3.53 and 3.59 sigma for the low edge, no seed of 400 outside.
+       Closed.
    * - W8
      - A wrong device name typed into the OTA schematic left make typ
        printing a result with exit 0, because the extracted layout was

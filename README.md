@@ -18,40 +18,40 @@ The circuit follows "A 1-V 0.25-µW Inverter Stacking Amplifier With 1.07 Noise 
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/gaivo.toml` of commit 73a6b50 at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the drawn core (OTA, bias, CMFB) extracted and the capacitor network, settle switches and gate-bias watch on the schematic. The worst corner is given. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum. All 56 rows of that configuration passed, and the planted faults' results are in the closing section of that run. `signoff/pending` lists only the four-channel array and the stack-3 version, which are not built yet.
+The figures below come from the whole `signoff run signoff/gaivo.toml` that `.ci/run` made on a clean clone of commit b0db8b4 at tt_27C_1v80, ss_0C_1v62 and ff_70C_1v98, with the drawn core (OTA, bias, CMFB) extracted and the capacitor network, settle switches and gate-bias watch on the schematic. The worst corner is given. The datasheet (`doc/datasheet.rst`) gives minimum, typical and maximum. All 56 rows of that configuration passed. `signoff/pending` lists only the four-channel array and the stack-3 version, which are not built yet.
 
 | row | limit | worst figure | corner | source |
 |---|---|---|---|---|
 | peak gain, high range | 25 to 27 dB | 25.93 dB | ss_0C_1v62 | extracted core |
 | peak gain, low range | 25 to 27 dB | 25.93 dB | ff_70C_1v98 | extracted core |
-| input noise, 250 Hz to 10 kHz, high range | ≤ 8 µVrms | 7.32 µVrms | ff_70C_1v98 | extracted core, .noise |
-| upper −3 dB edge, high range | 10 to 20 kHz | 13.67 kHz (11.36 over 20 seeds) | ss_0C_1v62 | extracted core |
-| upper −3 dB edge, low range | 350 to 750 Hz | 511 Hz (471 over 20 seeds at ff) | ss_0C_1v62 | extracted core |
-| supply power, high range | ≤ 4.7 µW at tt | 1.72 µW (sequencer cells 86 nW of it) | tt_27C_1v80 | extracted core, sequencer as hd cells |
+| input noise, 250 Hz to 10 kHz, high range | ≤ 8 µVrms | 7.00 µVrms | ff_70C_1v98 | extracted core, .noise |
+| upper −3 dB edge, high range | 10 to 20 kHz | 13.84 kHz (12.35 over 20 seeds) | ss_0C_1v62 | extracted core |
+| upper −3 dB edge, low range | 350 to 750 Hz | 501 Hz (467 to 571 over 20 seeds at ff) | ss_0C_1v62 | extracted core |
+| supply power, high range | ≤ 4.7 µW at tt | 1.73 µW (sequencer cells 95 nW of it, no restart) | tt_27C_1v80 | extracted core, sequencer as hd cells |
 | wake-up, high range, tone at its worst phase | ≤ 300 µs | 240.7 µs (settle falls at 112.5 µs) | ff_70C_1v98 | extracted core, RTL sequencer |
 | wake-up with a 100 mV common-mode step | ≤ 300 µs | 240.7 µs | ff_70C_1v98 | extracted core, RTL sequencer |
 | wake-up with count 0 | ≤ 300 µs | 220.7 µs | ff_70C_1v98 | extracted core, RTL sequencer |
 | power-down current | ≤ 20 nA at ff, 70 C | 1.22 nA | ff_70C_1v98 | extracted core, sequencer as hd cells |
 | gain after wake-up, whole circuit | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core, RTL sequencer |
-| gain at the common-mode peak after a release at its trough | 25 to 27 dB | 25.78 dB | ss_0C_1v62 | extracted core, RTL sequencer |
-| gain at the common-mode trough after a release at its peak | 25 to 27 dB | 25.70 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain at the common-mode peak after a release at its trough | 25 to 27 dB | 25.77 dB | ss_0C_1v62 | extracted core, RTL sequencer |
+| gain at the common-mode trough after a release at its peak | 25 to 27 dB | 25.78 dB | tt_27C_1v80 | extracted core, RTL sequencer |
 | gain 1 to 2 ms after a 50 mV supply step down | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core, RTL sequencer |
 | gain 1 to 2 ms after a 50 mV supply step up | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core, RTL sequencer |
 | gain 1 to 2 ms after a 1 ms reference cut | 25 to 27 dB | 25.91 dB | ss_0C_1v62 | extracted core, RTL sequencer |
 | gain 1 ms after a 10 ms ramp from 1.98 to 1.62 V | 25 to 27 dB | 25.90 dB | tt_27C_1v80 | extracted core, RTL sequencer |
-| PSRR at 1 kHz, high range, 20 seeds | ≥ 60 dB | 71.0 dB | tt_27C_1v80 | extracted core, mismatch |
-| gate-bias watch, nearer trip level, 20 seeds | ≥ 10 mV | 17.8 mV (high range), 32.4 mV (low range, nominal) | ss_0C_1v62 | schematic watch, extracted bias |
+| PSRR at 1 kHz, high range, 20 seeds | ≥ 60 dB | 70.3 dB | tt_27C_1v80 | extracted core, mismatch |
+| gate-bias watch, nearer trip level, 20 seeds | ≥ 10 mV | 22.7 mV (high range), 32.9 mV (low range, nominal) | ss_0C_1v62 | schematic watch, extracted bias |
 | phase margin, signal loop | ≥ 60° | 89.8° | ff_70C_1v98, low range | extracted core |
-| phase margin, common-mode loop | ≥ 45° | 57.6° | ff_70C_1v98, high range | extracted core |
-| phase margin, replica loop, settled and during fast-settle | ≥ 45° | 76.6° | ff_70C_1v98, high range | extracted core |
-| ready window margin, 20 seeds | ≥ 10 mV | 18.6 mV | ff_70C_1v98 | extracted bias |
+| phase margin, common-mode loop | ≥ 45° | 58.4° | ff_70C_1v98, high range | extracted core |
+| phase margin, replica loop, settled and during fast-settle | ≥ 45° | 75.5° | ff_70C_1v98, high range | extracted core |
+| ready window margin, 20 seeds | ≥ 10 mV | 23.9 mV | ss_0C_1v62 | extracted bias |
 | start-up after a supply ramp | ≤ 300 µs | 137.5 µs | ss_0C_1v62 | extracted core, RTL sequencer |
 | start-up after the release, low range | ≤ 300 µs | 5.01 µs | tt_27C_1v80 | extracted core, RTL sequencer |
-| NEF, stretch | ≤ 2.5 at tt | 2.47 | tt_27C_1v80 | extracted core |
-| CMRR at 1 kHz, 20 seeds, stretch | ≥ 70 dB | 75.2 dB | tt_27C_1v80 | extracted core, mismatch |
-| model wake-up against the transistors, count 6 and count 0 | ≤ 20 % | 2.87 % and 2.20 % | ff_70C_1v98, ss_0C_1v62 | model and extracted core |
-| model gain against the transistors, both ranges | ±0.2 dB | 0.018 dB | ff_70C_1v98 | model and extracted core |
-| model upper edges against the transistors | ±5 % | 1.15 % (high), −1.32 % (low) | ss_0C_1v62, ff_70C_1v98 | model and extracted core |
+| NEF, stretch | ≤ 2.5 at tt | 2.35 | tt_27C_1v80 | extracted core |
+| CMRR at 1 kHz, 20 seeds, stretch | ≥ 70 dB | 71.1 dB | tt_27C_1v80 | extracted core, mismatch |
+| model wake-up against the transistors, count 6 and count 0 | ≤ 20 % | 2.91 % and 2.41 % | ff_70C_1v98, ss_0C_1v62 | model and extracted core |
+| model gain against the transistors, both ranges | ±0.2 dB | −0.018 dB | ss_0C_1v62, low range | model and extracted core |
+| model upper edges against the transistors | ±5 % | 1.07 % (high), −1.09 % (low) | ss_0C_1v62, ff_70C_1v98 | model and extracted core |
 | sequencer bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | no analog corner | RTL |
 | sequencer flow, routing violations, setup and hold slack, 5 % derate | 0, ≥ 0 ns | 0, hold 0.159 ns (fast), setup 7996.5 ns (slow) | ss_100C_1v60, ff_n40C_1v95 Liberty | routed sequencer |
 
@@ -73,9 +73,9 @@ The plots are drawn by `make plots` from that run (extracted core). The differen
 
 `make crossings` ran the short benches once at ten crossing corners (`runs/crossings.txt`, extracted core) on the circuit before the gate-bias watch and the four-step floor of `count`, and has not been run again since. On that circuit every row held at every crossing. The nominal edges ranged from 12.16 to 16.21 kHz and from 442 to 633 Hz, so each keeps at least 10 % from its limits, and the 20-seed rows that signoff runs beside them stayed within 10.41 to 19.29 kHz and 382 to 703 Hz (the worst seed, sample 18 at ss_70C_1v62, keeps 4 % from the 10 kHz limit). The NEF, a stretch row stated at tt, reads up to 2.66 at ff_0C_1v98.
 
-`make edge-yield` ran both upper edges over 100 mismatch seeds (`runs/edge_yield.txt`, extracted core) at ss_70C_1v62 and ff_0C_1v98, the crossings whose nominal edges lie the fewest 20-seed sigmas from the lower and the upper limits. The high-range edge has a mean of 12.16 kHz and a sigma of 0.73 kHz at ss_70C_1v62, which is 2.95 sigma above 10 kHz, and 16.17 kHz with 1.16 kHz at ff_0C_1v98, 3.29 sigma below 20 kHz. The low-range edge keeps 3.92 sigma at ss_70C_1v62 (mean 441 Hz, sigma 23 Hz) and 3.03 sigma at ff_0C_1v98 (mean 630 Hz, sigma 40 Hz). No seed fell outside the limits. The same run on the schematic over 20 seeds (`runs/edge_yield_schematic.txt`) puts the low-range edge at ff_0C_1v98 at a mean of 692 Hz with a sigma of 48 Hz, 1.2 sigma below 750 Hz, with 2 of the 20 seeds above it, and the high-range edge there at 1.78 sigma below 20 kHz. The extracted core reads lower edges because its common-gate branches carry more of the side current (below), so a replica that is drawn back to the schematic's share will move both edges toward the schematic's figures.
+`make edge-yield` runs both upper edges over 100 mismatch seeds at ss_70C_1v62 and ff_0C_1v98, the crossings whose nominal edges lie the fewest 20-seed sigmas from the lower and the upper limits in `runs/crossings.txt`, and prints each margin in sigma (`runs/edge_yield.txt`, extracted core). The high-range edge reads 12.23 kHz with a sigma of 0.70 kHz at ss_70C_1v62 (3.19 sigma above 10 kHz) and 16.35 kHz with 1.12 kHz at ff_0C_1v98 (3.25 sigma below 20 kHz). The low-range edge reads 426.1 Hz with 21.5 Hz at ss_70C_1v62 (3.53 sigma) and 610.7 Hz with 38.8 Hz at ff_0C_1v98 (3.59 sigma). No seed of the 400 is outside its limits. The load capacitors were set for these margins (design notes, "Band-edge yield at the worst crossings"). `runs/edge_yield_schematic.txt` was recorded on the schematic before that change and is superseded.
 
-`make cg-share` (`runs/cg_share.txt`) reads the operating point of the whole circuit in the high range. The common-gate branches carry 27.0 to 27.7 % of the side current on the schematic and 38.7 to 41.2 % with the extracted core at the three corners (M5 carries 98 nA of M1's 244 nA at tt_27C_1v80, extracted).
+`make cg-share` (`runs/cg_share.txt`) reads the operating point of the whole circuit in the high range. The common-gate branches carry 27.0 to 27.7 % of the side current on the schematic and 27.1 to 27.7 % with the extracted core at the three corners (M5 carries 67.0 nA of M1's 244.4 nA at tt_27C_1v80, extracted). The record was made before the bias's input units and the load capacitors were last changed, which move no current in the operating point.
 
 Open items, with their reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -202,12 +202,12 @@ The bench holds the model to the transistors of the same corner on the rows belo
 
 | row | figure | limit | tt_27C_1v80 | ss_0C_1v62 | ff_70C_1v98 |
 |---|---|---|---|---|---|
-| model_wake | wake_error_pct, count 6 | ≤ 20 % | 2.62 % (124.55 and 121.36 µs) | 1.08 % (125.23 and 123.89 µs) | 2.87 % (123.56 and 120.11 µs) |
-| model_wake_count0 | wake_error_count0_pct | ≤ 20 % | 1.79 % (92.12 and 90.50 µs) | 2.20 % (93.13 and 91.13 µs) | 1.33 % (91.63 and 90.42 µs) |
-| model_gain_error | gain_error_db, high range | ±0.2 dB | 0.017 dB | 0.018 dB | 0.018 dB |
-| model_gain_lo_error | gain_lo_error_db, low range | ±0.2 dB | −0.009 dB | −0.014 dB | −0.013 dB |
-| model_f_upper_hi_error | f_upper_hi_error_pct | ±5 % | 0.63 % | 1.15 % | 0.36 % |
-| model_f_upper_lo_error | f_upper_lo_error_pct | ±5 % | −1.10 % | −0.82 % | −1.32 % |
+| model_wake | wake_error_pct, count 6 | ≤ 20 % | 2.86 % (124.30 and 120.84 µs) | 1.08 % (124.52 and 123.20 µs) | 2.91 % (123.57 and 120.07 µs) |
+| model_wake_count0 | wake_error_count0_pct | ≤ 20 % | 1.63 % (92.01 and 90.53 µs) | 2.41 % (93.18 and 90.98 µs) | 1.31 % (91.62 and 90.44 µs) |
+| model_gain_error | gain_error_db, high range | ±0.2 dB | 0.016 dB | 0.017 dB | 0.017 dB |
+| model_gain_lo_error | gain_lo_error_db, low range | ±0.2 dB | −0.013 dB | −0.018 dB | −0.011 dB |
+| model_f_upper_hi_error | f_upper_hi_error_pct | ±5 % | 0.64 % | 1.07 % | 0.33 % |
+| model_f_upper_lo_error | f_upper_lo_error_pct | ±5 % | −0.85 % | −0.72 % | −1.09 % |
 
 The figures are from the whole run named under Results (model first, transistors second). settle falls 112.56 µs after enable on the transistors and 114.75 µs in the model at count 6, and four steps after the synchronised release at count 0, because a count under four holds settle for four steps.
 
