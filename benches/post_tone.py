@@ -26,7 +26,8 @@ def main():
     folder = measure.run_folder([arguments.folder] if arguments.folder else [], 0)
 
     try:
-        time, (vin, vout) = measure.read_table(folder / "tone.txt", ["vin", "vout"])
+        names = ["vin", "vout"] + (["v(settle)"] if arguments.settle_low else [])
+        time, (vin, vout, *settle) = measure.read_table(folder / "tone.txt", names)
         amplitude_in = measure.tone_amplitude(time, vin, tone, start, stop)
         amplitude_out = measure.tone_amplitude(time, vout, tone, start, stop, others=arguments.other)
         if amplitude_in <= 0 or amplitude_out <= 0:
@@ -35,8 +36,7 @@ def main():
             distortion = measure.harmonic_distortion(time, vout, tone, start, stop, arguments.harmonics)
         # A restart after the bench clock stops leaves settle high for good.
         if arguments.settle_low:
-            time, (settle,) = measure.read_table(folder / "tone.txt", ["v(settle)"])
-            measure.stays_low(time, settle, start, measure.corner_value("SIGNOFF_VDD") / 2, "settle")
+            measure.stays_low(time, settle[0], start, measure.corner_value("SIGNOFF_VDD") / 2, "settle")
     except measure.MeasureError as error:
         sys.exit(f"post_tone: {error}")
     print(f"gain_db = {20 * math.log10(amplitude_out / amplitude_in):.4f}")

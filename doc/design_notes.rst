@@ -736,3 +736,12 @@ mirror and were not made.
 
 ``runs/edge_yield_schematic.txt`` was recorded on the schematic before the
 re-centring and is superseded by ``runs/edge_yield.txt``.
+
+Repeated last time point
+------------------------
+
+With the bench clock stopped partway through, ngspice wrote the start-up deck's
+last time point twice, and the start-up post script failed with "not strictly
+increasing" at every corner of a clean-clone run. ``measure.read_table`` now
+drops the first of two rows at the same time, keeping the row that ngspice
+kept, and a time that runs backwards still fails (tests/test_measure.py).
