@@ -113,7 +113,6 @@ runs: deps lvs
 	$(PYTHON) runs/record.py thd_lo
 	$(PYTHON) runs/record.py seq_ripple
 	$(PYTHON) runs/record.py thd_hi
-	$(PYTHON) runs/record.py cm_limit
 	$(PYTHON) runs/record.py noise_lo
 
 # real-number model against the transistors at typical

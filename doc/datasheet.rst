@@ -53,7 +53,9 @@ en         input     CMOS, vss or vdd                 1 runs, 0 powers down
 range      input     CMOS, vss or vdd                 1 selects the 10 kHz band, 0 the 500 Hz band
 clk        input     CMOS, vss or vdd, 50 ns edges    100 kHz sequencer clock
 count[3:0] input     CMOS, vss or vdd                 fast-settle length in steps, at least 4 (a step
-                                                      is 16 cycles in the low range)
+                                                      is 16 cycles in the low range); the wake-up
+                                                      limit is met at counts 0 and 6, and each step
+                                                      above 6 adds 10 µs to the wake-up
 ========== ========= ================================ =============================================
 
 Drive the logic inputs to within 0.2 V of the rails. Each enters a CMOS
@@ -159,8 +161,8 @@ inside the largest input below, or release fast-settle again by cycling ``en``.
 
 ``make runs`` records the distortion against the input's size in the high range
 (``runs/thd_hi.txt``, extracted core, harmonics 2 to 5 of a 1 kHz tone) and in
-the low range (``runs/thd_lo.txt``). Both records, and ``runs/cm_limit.txt`` below, were made
-before the load capacitors were last re-centred (by about 7 % and 17 %).
+the low range (``runs/thd_lo.txt``). Both records were made before the load
+capacitors were last re-centred (by about 7 % and 17 %).
 
 =============================== =================================== ================
 Condition                       Total harmonic distortion           Output
@@ -175,11 +177,16 @@ The largest input is therefore about 40 mVpp differential, 0.8 Vpp between the
 outputs, where the distortion reaches 1 % at ff_70C_1v98. The gain at 40 mVpp is
 within 0.15 dB of its small-signal value at every corner.
 
-The input common mode may swing with mains interference. The own rows
-cm_range_gain and cm_range_lo_gain hold the gain with 100 mV peak of 50 Hz on
-both inputs at every corner, and ``runs/cm_limit.txt`` (extracted core, tt,
-high range) reads 25.88 dB at 200 mV peak, 25.67 dB at 300 mV peak and 20.75 dB
-at 400 mV peak. Keep the common-mode interference under 300 mV peak.
+The input common mode may swing with mains interference. With 100 mV peak of 50
+Hz on both inputs the own rows hold the gain at every corner: cm_range_gain and
+cm_range_lo_gain in both ranges, and cm_wake_gain and cm_wake_peak_gain with
+fast-settle released at a trough or a peak of the interference and the gain
+taken at the far extreme (25.77 dB worst, ss_0C_1v62, extracted core, CI run of
+b0db8b4). The gates keep the charge of the release, so a common-mode swing moves
+every OTA gate with it and the stacked inverters' currents follow. At 300 mV
+peak the gain fails at the trough of the interference, and at ss_0C_1v62 the
+front end stops amplifying when fast-settle releases at a peak. Keep the
+common-mode interference within 100 mV peak.
 
 .. image:: gain.png
 
@@ -301,10 +308,14 @@ Setting count and switching range
 ``count`` is a static strap. Each step is one clock cycle (10 µs) in the high
 range and 16 cycles in the low range. With count 6, settle falls 90 µs after
 ``ready`` in the high range and 990 µs after it in the low range. A count below
-6 shortens the wake-up, down to four steps: a count below 4 holds settle for
-four steps, because the bias lines need four steps at their normal current
-after boost falls. With count 0 the wake-up reads 220.2 to 220.7 µs at the
-three corners (own row wake_count0, extracted core).
+4 holds settle for four steps, because the bias lines need four steps at their
+normal current after boost falls, so counts 0 to 4 wake up alike. The wake-up
+limit is met at the two counts that the rows simulate: 240.7 µs at count 6 (row
+wake) and 220.7 µs at count 0 (row wake_count0), both worst at ff_70C_1v98
+(extracted core, CI run of b0db8b4). Each step above 6 moves the release, and
+with it the end of the wake-up, 10 µs later in the high range; by that
+arithmetic count 11 ends near 291 µs and count 12 passes 300 µs. Counts above 6
+are not simulated.
 
 ``range`` may change while the front end runs. The sequencer restarts
 fast-settle on every change, so the output is held for the new count before it

@@ -393,6 +393,12 @@ pass there, for example wake 240.7 us and psrr_hi 70.3 dB).
        characteristics.
      - tests/test_make_checks.py (missing PDK, missing ngspice). The
        datasheet names the run of each figure. Closed.
+   * - W10
+     - The datasheet allowed 300 mV peak of common mode on a period-averaged
+       gain, and bounded no count for the wake-up.
+     - medium
+     - Within 100 mV peak; counts 0 and 6 met, 10 us per step above.
+     - Datasheet, README. Closed.
 
 Review of the gate-bias watch
 -----------------------------

@@ -27,9 +27,6 @@ RECORDS = {
                "gain, distortion (harmonics 2 to 5) and output swing of a 1 kHz tone of 20 to 60 mVpp, high range"),
     "noise_lo": ("runs/records_extracted.toml", "extracted core, .noise", [(corner, 0) for corner in CORNERS],
                  "input noise 1 Hz to 500 Hz and supply current at the operating point, low range"),
-    "cm_limit": ("runs/records_extracted.toml", "extracted core",
-                 [(TYPICAL, 0, "cm_peak=0.2,0.3,0.4")],
-                 "1 kHz gain with 200 to 400 mV peak of 50 Hz input common mode, high range"),
 }
 
 

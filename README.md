@@ -103,7 +103,7 @@ Each target installs the Python packages it uses and builds the sequencer librar
 | `make typ` | ac_hi, ac_lo, noise_hi and power_hi at tt_27C_1v80 |
 | `make wake` | power-down, then enable in the high range, with the sequencer RTL; prints a progress line every 30 s while it simulates |
 | `make corners` | every testbench at every corner, then the 20-seed CMRR run |
-| `make runs` | records the gain 300 µs after a range change, the supply rejection, a supply step with the reference's gate supply held, the distortion in both ranges, the gain against a large input common mode and the sequencer cells' output ripple to `runs/` |
+| `make runs` | records the gain 300 µs after a range change, the supply rejection, a supply step with the reference's gate supply held, the distortion in both ranges and the sequencer cells' output ripple to `runs/` |
 | `make tools` | checks that `$PDK_ROOT` holds sky130A and that ngspice, Magic and `signoff` are on the path, and names what is missing; every build target runs it first |
 | `make layout` | builds the GDS of the drawn blocks from their Magic scripts in `layout/`, with Magic's output in `build/gds/CELL.log` |
 | `make lvs` | LVS of each drawn block against its schematic (`signoff run signoff/CELL.toml --only lvs`); every target that simulates the extracted core runs it first and stops on a mismatch |
@@ -135,7 +135,7 @@ The product's pins are those of the front end with its sequencer.
 | en | input | CMOS, vss or vdd | 1 runs, 0 powers down |
 | range | input | CMOS, vss or vdd | 1 selects the 10 kHz band, 0 the 500 Hz band |
 | clk | input | CMOS, vss or vdd | 100 kHz sequencer clock |
-| count[3:0] | input | CMOS, vss or vdd | fast-settle length in clock steps after `ready`, at least 4; in the low range a step is 16 cycles |
+| count[3:0] | input | CMOS, vss or vdd | fast-settle length in clock steps after `ready`, at least 4; in the low range a step is 16 cycles; the wake-up limit is met at counts 0 and 6 (220.7 and 240.7 µs worst, Results above); each step above 6 adds 10 µs to the wake-up, and counts above 6 are not simulated |
 
 The analog top level `gaivo_top` carries the pins above except `clk` and `count`, and these extra pins. The sequencer (`rtl/gaivo_seq.sv`, wrapped for d_cosim in `rtl/gaivo_seq.spice`) sits beside `gaivo_top` and joins it on `settle`, `boost`, `ready` and `vddl`.
 
